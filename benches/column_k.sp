@@ -1,0 +1,95 @@
+* ==============================================================================
+* column_k.sp : critical column, sense enable and swing at k from 1 to 4
+* ==============================================================================
+
+.param period    = 1u
+.param tramp     = 1u
+.param release   = {1.25*period}
+.param run_limit = {24*period}
+
+* ------------------------------------------------------------------------------
+* Supplies, clock and reset
+* ------------------------------------------------------------------------------
+* Supplies ramp from zero so that every latch and cell settles from a real
+* start; the transient runs without an operating point.
+
+vvdd   vdd     0 pwl(0 0 {tramp} {vdd})
+vvdd18 vdd18   0 pwl(0 0 {tramp} {vdd18})
+vvref  vref    0 pwl(0 0 {tramp} {vdd-0.05})
+vclk   clk_src 0 pulse(0 {vdd18} {period/2} 1n 1n {period/2-1n} {period})
+vrst   rst_n   0 pwl(0 0 {release} 0 {release+1n} {vdd18})
+
+xclk clk_src 0 0 vdd18 vdd18 clk sky130_fd_sc_hd__buf_2
+
+.include $ROOT/benches/include/column_sweep_cosim.spice
+
+* ------------------------------------------------------------------------------
+* Macro with its critical column
+* ------------------------------------------------------------------------------
+
+.include $ROOT/netlists/indigo_latch_critical.spice
+.include $ROOT/netlists/array_critical.spice
+.include $ROOT/netlists/column.spice
+.include $ROOT/netlists/replica.spice
+
+xdut clk ce we a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ rsel0 rsel1
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ vref vdd vdd18 0 indigo_latch_critical
+
+* ------------------------------------------------------------------------------
+* Run and figures
+* ------------------------------------------------------------------------------
+* The run stops as soon as SEQ_DONE rises; run_limit only bounds a sequence
+* that never ends. The reads at k = 1 to 4 follow the rising edge of MARK,
+* one falling clock edge each.
+*
+* Each measure starts from -1 and the figures of a read are printed only when
+* SE rose in its access phase.
+
+.csparam cycle  = {period}
+.csparam finish = {run_limit}
+.csparam supply = {vdd}
+.csparam half   = {vdd/2}
+.csparam half18 = {vdd18/2}
+.csparam high18 = {0.8*vdd18}
+
+.control
+set num_threads=1
+save clk mark seq_done wrong1 wrong2 wrong3 wrong4 q15
+save xdut.rwl0 xdut.xarr.se xdut.xarr.xrep.rrbl
+save xdut.xarr.xcol15.rbl xdut.xarr.xcol15.refl
+save xdut.xarr.xcol15.sao xdut.xarr.xcol15.saob
+
+stop when v(seq_done) > $&high18
+tran 20n $&finish uic
+
+let t_seq_done = -1
+meas tran t_seq_done when v(seq_done)=$&half18 rise=1
+
+if t_seq_done gt 0
+  meas tran t_mark when v(mark)=$&half18 rise=1
+  let last  = length(time) - 1
+  let wrong = 0
+
+  foreach k 1 2 3 4
+    let t_se = -1
+    meas tran t_read when v(clk)=$&half18 fall=$k from=$&t_mark
+    let t_read_end = t_read + cycle/2
+    meas tran t_se when v(xdut.xarr.se)=$&half rise=1 from=$&t_read to=$&t_read_end
+    if t_se gt 0
+      meas tran rbl_at_se find v(xdut.xarr.xcol15.rbl) at=$&t_se
+      let se_ns    = (t_se - t_read)*1e9
+      let swing_mv = (supply - rbl_at_se)*1e3
+      echo "se_ns_k$k = $&se_ns"
+      echo "swing_mv_k$k = $&swing_mv"
+    end
+    let wrong = wrong + (v(wrong$k)[last] gt half18)
+  end
+
+  echo "wrong_reads = $&wrong"
+end
+.endc
+
+.end

@@ -1,0 +1,194 @@
+// ==============================================================================
+// column_driver.sv : critical-column fill, calibration and scored cycles
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+// d_cosim maps each vector MSB first onto its node list.
+module column_driver (
+    input  wire [2:0]  BENCH_IN,
+    output wire [23:0] PINS,
+    output wire [8:0]  STATUS
+);
+
+    // ---------------------------------------------------------------------------
+    // Port unpacking
+    // ---------------------------------------------------------------------------
+
+    wire clk   = BENCH_IN[2];
+    wire rst_n = BENCH_IN[1];
+    wire q15   = BENCH_IN[0];
+
+    logic        ce;
+    logic        we;
+    logic [3:0]  a;
+    logic [15:0] d;
+    wire  [1:0]  rsel;
+    wire         cal_done;
+    wire         cal_fail;
+    logic        cal_rst_n;
+    wire         score;
+    wire         seq_done;
+    logic [1:0]  errors;
+
+    assign PINS   = {ce, we, a, d, rsel};
+    assign STATUS = {cal_done, cal_fail, cal_rst_n, score, seq_done, errors, rsel};
+
+    // ---------------------------------------------------------------------------
+    // Controller
+    // ---------------------------------------------------------------------------
+    // Only bit 15 of the macro is real. The other fourteen Q bits are fed back
+    // from the controller's last write, so that bit 15 alone decides a trial.
+
+    logic        user_ce;
+    logic        user_we;
+    logic [3:0]  user_a;
+    logic [15:0] user_d;
+
+    wire         controller_ce;
+    wire         controller_we;
+    wire  [3:0]  controller_a;
+    wire  [15:0] controller_d;
+    logic [15:0] written;
+
+    startup_controller controller (
+        .CLK      (clk),
+        .RST_N    (cal_rst_n),
+        .Q        ({q15, written[14:0]}),
+        .USER_CE  (user_ce),
+        .USER_WE  (user_we),
+        .USER_A   (user_a),
+        .USER_D   (user_d),
+        .CE       (controller_ce),
+        .WE       (controller_we),
+        .A        (controller_a),
+        .D        (controller_d),
+        .RSEL     (rsel),
+        .CAL_DONE (cal_done),
+        .CAL_FAIL (cal_fail)
+    );
+
+    // ---------------------------------------------------------------------------
+    // Sequence
+    // ---------------------------------------------------------------------------
+    // Words 0 to 14 are filled with ones while the controller is held in reset.
+    // Words 1 to 14 then leak onto RBL in every read of a 0, and word 0 starts
+    // from 1 so that the scored write of 0 flips all four of its nodes.
+
+    localparam logic [3:0]  FILL_LAST  = 4'd14;
+    localparam logic [3:0]  SCORE_WORD = 4'd0;
+    localparam logic [15:0] ONES       = 16'hFFFF;
+    localparam logic [15:0] ZEROS      = 16'h0000;
+
+    typedef enum logic [2:0] {
+        POWER_UP,
+        FILL,
+        CALIBRATE,
+        SCORE,
+        FINISHED
+    } phase_t;
+
+    typedef enum logic [2:0] {
+        WRITE_ZERO,
+        READ_ZERO,
+        WRITE_ONE,
+        READ_ONE,
+        HOLD
+    } score_t;
+
+    phase_t     phase;
+    logic [3:0] word;
+    score_t     step;
+
+    assign score    = (phase == SCORE) || (phase == FINISHED);
+    assign seq_done = (phase == FINISHED);
+
+    // ---------------------------------------------------------------------------
+    // Macro pins
+    // ---------------------------------------------------------------------------
+
+    always_comb begin
+        user_ce = (phase == SCORE) && (step != HOLD);
+        user_we = (step == WRITE_ZERO) || (step == WRITE_ONE);
+        user_a  = SCORE_WORD;
+        user_d  = (step == WRITE_ONE) ? ONES : ZEROS;
+    end
+
+    always_comb begin
+        if (phase == FILL) begin
+            ce = 1'b1;
+            we = 1'b1;
+            a  = word;
+            d  = ONES;
+        end else begin
+            ce = controller_ce;
+            we = controller_we;
+            a  = controller_a;
+            d  = controller_d;
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Sequencer and checker
+    // ---------------------------------------------------------------------------
+    // Each state names the cycle launched on the last rising edge, and a read
+    // is scored on the edge that ends it.
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase   <= POWER_UP;
+            word    <= 4'd0;
+            step    <= WRITE_ZERO;
+            errors  <= 2'd0;
+            written <= ZEROS;
+        end else begin
+            if (controller_ce && controller_we)
+                written <= controller_d;
+
+            case (phase)
+                POWER_UP: phase <= FILL;
+
+                FILL: begin
+                    if (word == FILL_LAST)
+                        phase <= CALIBRATE;
+                    word <= word + 4'd1;
+                end
+
+                CALIBRATE: begin
+                    if (cal_done)
+                        phase <= SCORE;
+                end
+
+                SCORE: begin
+                    case (step)
+                        WRITE_ZERO: step <= READ_ZERO;
+                        READ_ZERO: begin
+                            if (q15 !== 1'b0)
+                                errors <= errors + 2'd1;
+                            step <= WRITE_ONE;
+                        end
+                        WRITE_ONE: step <= READ_ONE;
+                        READ_ONE: begin
+                            if (q15 !== 1'b1)
+                                errors <= errors + 2'd1;
+                            step <= HOLD;
+                        end
+                        default: phase <= FINISHED;
+                    endcase
+                end
+
+                default: phase <= FINISHED;
+            endcase
+        end
+    end
+
+    // The controller leaves reset mid-cycle, in the idle cycle after the fill,
+    // so that its first edge is a whole clock after the last fill write.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            cal_rst_n <= 1'b0;
+        else if (phase == CALIBRATE)
+            cal_rst_n <= 1'b1;
+    end
+
+endmodule

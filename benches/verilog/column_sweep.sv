@@ -1,0 +1,104 @@
+// ==============================================================================
+// column_sweep.sv : critical-column reads of 1 at k from 1 to 4
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+// d_cosim maps each vector MSB first onto its node list.
+module column_sweep (
+    input  wire [2:0]  BENCH_IN,
+    output wire [23:0] PINS,
+    output wire [5:0]  STATUS
+);
+
+    // ---------------------------------------------------------------------------
+    // Port unpacking
+    // ---------------------------------------------------------------------------
+
+    wire clk   = BENCH_IN[2];
+    wire rst_n = BENCH_IN[1];
+    wire q15   = BENCH_IN[0];
+
+    logic        ce;
+    logic        we;
+    logic [3:0]  a;
+    logic [15:0] d;
+    logic [1:0]  rsel;
+    wire         mark;
+    wire         seq_done;
+    logic [3:0]  wrong;
+
+    assign PINS   = {ce, we, a, d, rsel};
+    assign STATUS = {mark, seq_done, wrong};
+
+    // ---------------------------------------------------------------------------
+    // Sequence
+    // ---------------------------------------------------------------------------
+    // Words 0 to 14 are filled with ones and word 15 with zeros, one write a
+    // cycle, then word 0 is read once at each RSEL from 0 to 3.
+
+    localparam logic [3:0]  READ_WORD  = 4'd0;
+    localparam logic [3:0]  FILL_LAST  = 4'd15;
+    localparam logic [1:0]  RSEL_LAST  = 2'd3;
+    localparam logic [15:0] ONES       = 16'hFFFF;
+    localparam logic [15:0] ZEROS      = 16'h0000;
+
+    typedef enum logic [1:0] {
+        POWER_UP,
+        FILL,
+        SWEEP,
+        FINISHED
+    } phase_t;
+
+    phase_t     phase;
+    logic [3:0] word;
+
+    assign mark     = (phase == SWEEP) || (phase == FINISHED);
+    assign seq_done = (phase == FINISHED);
+
+    // ---------------------------------------------------------------------------
+    // Macro pins
+    // ---------------------------------------------------------------------------
+
+    always_comb begin
+        ce = (phase == FILL) || (phase == SWEEP);
+        we = (phase == FILL);
+        a  = (phase == FILL) ? word : READ_WORD;
+        d  = (phase == FILL && word != FILL_LAST) ? ONES : ZEROS;
+    end
+
+    // ---------------------------------------------------------------------------
+    // Sequencer and checker
+    // ---------------------------------------------------------------------------
+    // Each state names the cycle launched on the last rising edge. A read is
+    // checked on the edge that ends it, and wrong[i] flags the read at k = i + 1.
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= POWER_UP;
+            word  <= 4'd0;
+            rsel  <= 2'd0;
+            wrong <= 4'd0;
+        end else begin
+            case (phase)
+                POWER_UP: phase <= FILL;
+
+                FILL: begin
+                    if (word == FILL_LAST)
+                        phase <= SWEEP;
+                    word <= word + 4'd1;
+                end
+
+                SWEEP: begin
+                    wrong[rsel] <= (q15 !== 1'b1);
+                    if (rsel == RSEL_LAST)
+                        phase <= FINISHED;
+                    rsel <= rsel + 2'd1;
+                end
+
+                default: phase <= FINISHED;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,11 @@
+* ==============================================================================
+* replica_sleep.spice : replica cell that only loads and leaks onto its line
+* ==============================================================================
+
+.subckt replica_sleep RWL RBL VDD VSS
+
+* read stack of dice_cell with the read node tied low
+XMR1 RBL RWL RN  VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR2 RN  VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends replica_sleep

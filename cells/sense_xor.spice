@@ -1,0 +1,35 @@
+* ==============================================================================
+* sense_xor.spice : replica line XOR that raises sense enable
+* ==============================================================================
+
+.subckt sense_xor RRBL RRBLB SE VDD VSS
+
+* input inverters
+XMPA AB RRBL  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNA AB RRBL  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2    L=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMPB BB RRBLB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB BB RRBLB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2    L=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
+
+* XOR as OR of two NORs, RRBL and not RRBLB, not RRBL and RRBLB
+* Two stacked minimum PMOS against a 1 um NMOS put the trip point near
+* mid-rail from sf to fs, so RRBL must fall about VDD/2 before SE rises and
+* the data line swing at SE moves little with corner and temperature.
+XMP1 P1 RRBL  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 X1 BB    P1  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN1 X1 RRBL  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1    L=0.35 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMN2 X1 BB    VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1    L=0.35 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMP3 P2 RRBLB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP4 X2 AB    P2  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN3 X2 RRBLB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1    L=0.35 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMN4 X2 AB    VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1    L=0.35 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMP5 P3 X1    VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+XMP6 XN X2    P3  VDD sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+XMN5 XN X1    VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+XMN6 XN X2    VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+
+* SE driver into 16 sense amplifier tails
+* Equal widths, not skewed: at weak_nmos a wider PMOS would leak SE high.
+XMPS SE XN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNS SE XN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends sense_xor
