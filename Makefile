@@ -8,11 +8,11 @@ CONFIG  := signoff/indigo_latch.toml
 
 .PHONY: all netlists check-netlists macro test signoff clean
 
-all: netlists xschem cosim
+all: netlists xschem cosim cosim-column
 
 include mk/xschem.mk
 include mk/controller.mk
--include mk/column.mk
+include mk/column.mk
 
 # ------------------------------------------------------------------------------
 # Netlists above the leaf cells

@@ -45,8 +45,8 @@ xdut clk ce we a0 a1 a2 a3
 * that never ends. The scored cycles follow the rising edge of SCORE: write 0,
 * read 0, write 1, read 1, one falling clock edge each.
 *
-* Every measure starts from -1 and a figure is printed only when all that it
-* rests on was found. errors then gains 100 for a sequence that did not end
+* Each measure that can fail starts from -1, and a figure is printed only
+* when all that it rests on was found. errors then gains 100 for a sequence that did not end
 * or a figure that could not be measured, and 2 for a calibration that failed
 * or did not end.
 
@@ -60,9 +60,8 @@ xdut clk ce we a0 a1 a2 a3
 .control
 set num_threads=1
 save clk cal_rst_n cal_done cal_fail score seq_done err1 err0 k1 k0 q15
-save xdut.rwl0 xdut.wwl0 xdut.pch_n xdut.vbst xdut.xarr.se xdut.xarr.xrep.rrbl
+save xdut.rwl0 xdut.xarr.se xdut.xarr.xcol15.sao
 save xdut.xarr.xcol15.rbl xdut.xarr.xcol15.refl
-save xdut.xarr.xcol15.sao xdut.xarr.xcol15.saob
 save xdut.xarr.xcol15.xc0.x1 xdut.xarr.xcol15.xc0.x2
 save xdut.xarr.xcol15.xc0.x3 xdut.xarr.xcol15.xc0.x4
 
@@ -98,8 +97,8 @@ if t_seq_done gt 0
   meas tran t_r0 when v(clk)=$&half18 fall=2 from=$&t_score
   meas tran t_w1 when v(clk)=$&half18 fall=3 from=$&t_score
   meas tran t_r1 when v(clk)=$&half18 fall=4 from=$&t_score
-  let t_r0_end = t_r0 + cycle/2
-  let t_r1_end = t_r1 + cycle/2
+  let t_r0_end = t_r0 + cycle
+  let t_r1_end = t_r1 + cycle
 
   * writes, the last of the four nodes of word 0
   meas tran t_w0_x1 when v(xdut.xarr.xcol15.xc0.x1)=$&half fall=1 from=$&t_w0 to=$&t_r0
@@ -121,7 +120,9 @@ if t_seq_done gt 0
     let missing = missing + 1
   end
 
-  * read access, Q15 must settle before the next rising edge
+  * read access
+  * The window runs to the next falling edge, so that a late Q15 is still
+  * timed; the driver has already scored it wrong at the rising edge.
   meas tran t_q0 when v(q15)=$&half18 fall=1 from=$&t_r0 to=$&t_r0_end
   meas tran t_q1 when v(q15)=$&half18 rise=1 from=$&t_r1 to=$&t_r1_end
   if (t_q0 gt 0) & (t_q1 gt 0)
@@ -149,6 +150,8 @@ if t_seq_done gt 0
   end
 
   * data line at sense enable
+  * ref_gap_mv is RBL above REFL in the read of 0, the margin that the
+  * leaking stacks of words 1 to 15 eat into.
   if t_se1 gt 0
     meas tran rbl_at_se1 find v(xdut.xarr.xcol15.rbl) at=$&t_se1
     let rbl_swing_mv = (supply - rbl_at_se1)*1e3
@@ -160,7 +163,7 @@ if t_seq_done gt 0
   if t_se0 gt 0
     meas tran refl_at_se0 find v(xdut.xarr.xcol15.refl) at=$&t_se0
     meas tran rbl_at_se0 find v(xdut.xarr.xcol15.rbl) at=$&t_se0
-    let ref_gap_mv = (refl_at_se0 - rbl_at_se0)*1e3
+    let ref_gap_mv = (rbl_at_se0 - refl_at_se0)*1e3
     echo "ref_gap_mv = $&ref_gap_mv"
   else
     let missing = missing + 1

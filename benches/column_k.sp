@@ -45,8 +45,8 @@ xdut clk ce we a0 a1 a2 a3
 * that never ends. The reads at k = 1 to 4 follow the rising edge of MARK,
 * one falling clock edge each.
 *
-* Each measure starts from -1 and the figures of a read are printed only when
-* SE rose in its access phase.
+* Each measure that can fail starts from -1, and the figures of a read are
+* printed only when SE rose in its access phase.
 
 .csparam cycle  = {period}
 .csparam finish = {run_limit}
@@ -57,10 +57,8 @@ xdut clk ce we a0 a1 a2 a3
 
 .control
 set num_threads=1
-save clk mark seq_done wrong1 wrong2 wrong3 wrong4 q15
-save xdut.rwl0 xdut.xarr.se xdut.xarr.xrep.rrbl
-save xdut.xarr.xcol15.rbl xdut.xarr.xcol15.refl
-save xdut.xarr.xcol15.sao xdut.xarr.xcol15.saob
+save clk mark seq_done wrong1 wrong2 wrong3 wrong4
+save xdut.xarr.se xdut.xarr.xcol15.rbl
 
 stop when v(seq_done) > $&high18
 tran 20n $&finish uic

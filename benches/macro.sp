@@ -43,6 +43,10 @@ XDUT clk ce we a0 a1 a2 a3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vref vdd vdd18 0 indigo_latch
 
+* bench-side delay of SEQ_DONE for the stop condition
+RLATE seq_done seq_late 1meg
+CLATE seq_late 0 100f
+
 * output loads
 CQ0  q0  0 10f
 CQ1  q1  0 10f
@@ -64,7 +68,8 @@ CQ15 q15 0 10f
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
-* The run stops once the sequence reports done, or at the limit. The
+* The run stops 70 ns after the sequence reports done, once every status bit
+* has settled (seq_late is a bench-side delay of SEQ_DONE), or at the limit. The
 * read-and-write pairs run from 17 to 49 periods after CAL_DONE; core_ua
 * averages the VDD current over them. A calibration that fails or never
 * finishes counts as 256 errors, and cal_clocks is printed only for a
@@ -76,16 +81,16 @@ CQ15 q15 0 10f
 .csparam horizon = {horizon}
 
 .control
-save clk rst_n cal_done cal_fail seq_done err0 err1 err2 err3 err4 err5 err6 err7 err8
+save clk rst_n cal_done cal_fail seq_done seq_late err0 err1 err2 err3 err4 err5 err6 err7 err8
 + i(vvdd) xdut.wwl0 xdut.xarr.xcol0.wblb
-stop when v(seq_done) > $&half
-tran 20n $&horizon
-let t_end = time[length(time)-1]
+stop when v(seq_late) > $&half
+tran 100n $&horizon
+let last = length(time) - 1
 
 meas tran t_release when v(rst_n)=$&half rise=1
-meas tran done_level find v(cal_done) at=$&t_end
-meas tran fail_level find v(cal_fail) at=$&t_end
-meas tran seq_level  find v(seq_done) at=$&t_end
+let done_level = v(cal_done)[last]
+let fail_level = v(cal_fail)[last]
+let seq_level  = v(seq_done)[last]
 let cal_ok = (done_level gt half) and (fail_level lt half) and (seq_level gt half)
 
 let errors = 256
@@ -93,7 +98,7 @@ if cal_ok
   let errors = 0
   let weight = 1
   foreach bit 0 1 2 3 4 5 6 7 8
-    meas tran level find v(err$bit) at=$&t_end
+    let level = v(err$bit)[last]
     let errors = errors + weight*(level gt half)
     let weight = 2*weight
   end

@@ -21,13 +21,13 @@ VVDD18 vdd18 0 PWL(0 0 {tramp} {vdd18})
 VVREF  vref  0 PWL(0 0 {tramp} {vdd-0.05})
 
 VCLK clk_src 0 PULSE(0 {vdd18} {period/2} 1n 1n {period/2-1n} {period})
-VCE  ce_src  0 PWL(0 0 1.52u 0 1.52u+2n {vdd18} 2.52u {vdd18} 2.52u+2n 0
-+ 3.52u 0 3.52u+2n {vdd18} 5.52u {vdd18} 5.52u+2n 0 6.52u 0 6.52u+2n {vdd18}
-+ 37.52u {vdd18} 37.52u+2n 0)
-VWE  we_src  0 PWL(0 0 1.52u 0 1.52u+2n {vdd18} 2.52u {vdd18} 2.52u+2n 0
-+ 4.52u 0 4.52u+2n {vdd18} 5.52u {vdd18} 5.52u+2n 0
-+ 21.52u 0 21.52u+2n {vdd18} 22.52u {vdd18} 22.52u+2n 0)
-VD   d_src   0 PWL(0 0 4.52u 0 4.52u+2n {vdd18} 21.52u {vdd18} 21.52u+2n 0)
+VCE  ce_src  0 PWL(0 0 1.52u 0 {1.52u+2n} {vdd18} 2.52u {vdd18} {2.52u+2n} 0
++ 3.52u 0 {3.52u+2n} {vdd18} 5.52u {vdd18} {5.52u+2n} 0 6.52u 0 {6.52u+2n} {vdd18}
++ 37.52u {vdd18} {37.52u+2n} 0)
+VWE  we_src  0 PWL(0 0 1.52u 0 {1.52u+2n} {vdd18} 2.52u {vdd18} {2.52u+2n} 0
++ 4.52u 0 {4.52u+2n} {vdd18} 5.52u {vdd18} {5.52u+2n} 0
++ 21.52u 0 {21.52u+2n} {vdd18} 22.52u {vdd18} {22.52u+2n} 0)
+VD   d_src   0 PWL(0 0 4.52u 0 {4.52u+2n} {vdd18} 21.52u {vdd18} {21.52u+2n} 0)
 VLOW low     0 0
 
 XBCLK clk_src 0 0 vdd18 vdd18 clk sky130_fd_sc_hd__buf_2

@@ -107,11 +107,6 @@ def replica():
     lines.append("XPB PCH_N RRBLB VDD precharge")
     lines.append("XSX RRBL RRBLB SE VDD VSS sense_xor")
     lines.append("")
-    lines.append("* replica ratio")
-    lines.append("* Extra capacitance on RRBL makes the data line swing about 0.5 V / k at SE,")
-    lines.append("* so the step kept after calibration covers a cell 3 sigma weak.")
-    lines.append("XCR RRBL VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4")
-    lines.append("")
     lines.append("* dummy wordline loads, 15 read gates each as on a data row")
     for index in range(4):
         for load in range(15):

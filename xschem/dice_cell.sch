@@ -11,8 +11,9 @@ E {}
 T {dice_cell} -360 -620 0 0 0.6 0.6 {}
 T {DICE bit cell with decoupled read buffer} -360 -575 0 0 0.4 0.4 {}
 T {storage, X1 = X3 = Q and X2 = X4 = QB} -40 -460 0 0 0.4 0.4 {}
-T {NMOS wider than PMOS: the LVT PMOS is 5 to 50 times stronger, so
-the low nodes must hold against off-PMOS leakage at weak_nmos} -40 -415 0 0 0.3 0.3 {}
+T {NMOS at three times the PMOS width. The LVT PMOS is 5 to 50 times
+stronger; with 0.84 um NMOS the cell powered up at fast into a stable
+state with all four nodes at 0.47 V, drawing 2 uA through every cell.} -40 -415 0 0 0.3 0.3 {}
 T {write access, one per node; minimum width, the boosted gate gives the drive} -40 130 0 0 0.4 0.4 {}
 T {read buffer on X1, discharges RBL when Q is high} 1160 -460 0 0 0.4 0.4 {}
 T {1 um keeps sigma(ln I) of the stack near 0.2} 1160 -415 0 0 0.3 0.3 {}
@@ -92,12 +93,12 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -60 0 0 {name=MN1
 L=0.35
-W=0.84
+W=1.26
 nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.3654
+as=0.3654
+pd=3.1
+ps=3.1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 mult=1
@@ -118,12 +119,12 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -60 0 0 {name=MN2
 L=0.35
-W=0.84
+W=1.26
 nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.3654
+as=0.3654
+pd=3.1
+ps=3.1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 mult=1
@@ -144,12 +145,12 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 -60 0 0 {name=MN3
 L=0.35
-W=0.84
+W=1.26
 nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.3654
+as=0.3654
+pd=3.1
+ps=3.1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 mult=1
@@ -170,12 +171,12 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -60 0 0 {name=MN4
 L=0.35
-W=0.84
+W=1.26
 nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.3654
+as=0.3654
+pd=3.1
+ps=3.1
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 mult=1

@@ -2,7 +2,10 @@
 // column_driver.sv : critical-column fill, calibration and scored cycles
 // ==============================================================================
 
-`timescale 1ns / 1ps
+// Time precision is one nanosecond. ngspice can step back a few picoseconds
+// after the Icarus shim has moved on, and the shim reports any step back
+// longer than one precision unit as a time reversal error.
+`timescale 1ns / 1ns
 
 // d_cosim maps each vector MSB first onto its node list.
 module column_driver (
@@ -37,7 +40,7 @@ module column_driver (
     // ---------------------------------------------------------------------------
     // Controller
     // ---------------------------------------------------------------------------
-    // Only bit 15 of the macro is real. The other fourteen Q bits are fed back
+    // Only bit 15 of the macro is real. The other fifteen Q bits are fed back
     // from the controller's last write, so that bit 15 alone decides a trial.
 
     logic        user_ce;
@@ -49,12 +52,12 @@ module column_driver (
     wire         controller_we;
     wire  [3:0]  controller_a;
     wire  [15:0] controller_d;
-    logic [15:0] written;
+    logic [14:0] written;
 
     startup_controller controller (
         .CLK      (clk),
         .RST_N    (cal_rst_n),
-        .Q        ({q15, written[14:0]}),
+        .Q        ({q15, written}),
         .USER_CE  (user_ce),
         .USER_WE  (user_we),
         .USER_A   (user_a),
@@ -140,10 +143,10 @@ module column_driver (
             word    <= 4'd0;
             step    <= WRITE_ZERO;
             errors  <= 2'd0;
-            written <= ZEROS;
+            written <= 15'd0;
         end else begin
             if (controller_ce && controller_we)
-                written <= controller_d;
+                written <= controller_d[14:0];
 
             case (phase)
                 POWER_UP: phase <= FILL;
@@ -182,8 +185,9 @@ module column_driver (
         end
     end
 
-    // The controller leaves reset mid-cycle, in the idle cycle after the fill,
-    // so that its first edge is a whole clock after the last fill write.
+    // The controller leaves reset on the falling edge of the idle cycle after
+    // the fill, half a clock before its first rising edge, so that the release
+    // never coincides with a clock edge.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             cal_rst_n <= 1'b0;

@@ -2,7 +2,10 @@
 // column_sweep.sv : critical-column reads of 1 at k from 1 to 4
 // ==============================================================================
 
-`timescale 1ns / 1ps
+// Time precision is one nanosecond. ngspice can step back a few picoseconds
+// after the Icarus shim has moved on, and the shim reports any step back
+// longer than one precision unit as a time reversal error.
+`timescale 1ns / 1ns
 
 // d_cosim maps each vector MSB first onto its node list.
 module column_sweep (

@@ -2,7 +2,12 @@
 // macro_driver.sv : controller, user sequence and read checker for d_cosim
 // ==============================================================================
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
+
+// One-nanosecond precision on purpose: ngspice cannot take back a step that
+// the Verilog side has already run, and the Icarus shim reports any rollback
+// longer than one tick as a time reversal. The analog solver rejects steps of
+// a few picoseconds around clock edges, well inside one tick.
 
 // d_cosim maps each vector MSB first onto its node list. Icarus passes it at
 // most 32 bits a port, so the 36 outputs are split into pins and status.

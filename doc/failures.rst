@@ -1,0 +1,120 @@
+=====================
+Design failures met
+=====================
+
+Each entry names the failing case, its cause and the fix that is in the
+design now. Figures come from schematic simulations with the kit's
+continuous models.
+
+1. Up-shifter could not flip at slow
+====================================
+
+Case
+   With cross-coupled ``pfet_01v8`` pull-ups of W = 0.42 um and L = 8 um and
+   4 um pull-downs, the shifter never flipped at slow (ss, 0.54 V, 1.62 V,
+   0 C) and drew 1.5 uA from VDD18 in the fight.
+
+Cause
+   A 0.54 V gate gives the LVT pull-down about 1.5 uA at slow, while the long
+   PMOS at full 1.62 V overdrive still gives 0.76 uA, and more at fs. Making
+   the cross-coupled devices longer added about 30 fF of gate to each latch
+   node and slowed the opposite edge to 90 ns.
+
+Fix
+   The current limit moved into a separate 8 um PMOS with its gate at ground,
+   in series with a short cross-coupled device, so the large gate does not
+   switch. Pull-downs went to 10 um. Both edges now take 1 to 17 ns at every
+   corner.
+
+2. Stacked NMOS gates lost against PMOS leakage at weak_nmos
+=============================================================
+
+Case
+   At weak_nmos (fs, 0.54 V, 70 C) the write window out of a NAND3 reached
+   only 0.45 V, and no write wordline rose.
+
+Cause
+   In the fs section an off LVT PMOS leaks about half the on current of an
+   LVT NMOS. Three minimum PMOS in parallel out-leaked a stack of three NMOS.
+
+Fix
+   All core logic is NOR-based: parallel NMOS pull down against stacked PMOS,
+   which also leak less. Row gates take active-low predecode lines and an
+   active-low enable. The SE driver is not skewed beyond equal widths, since a
+   wider PMOS would leak SE high at the same corner.
+
+3. Bootstrap overshoot and charge sharing at fast
+=================================================
+
+Case
+   At fast the boosted supply peaked at 1.22 V and sank to 1.13 V within the
+   access phase, a droop of 14% of VDD against 10%.
+
+Cause
+   The bottom plate rose before the selected write wordline had been charged,
+   so the plate lifted a lightly loaded VBST which then shared its charge with
+   the wordline.
+
+Fix
+   The switch is opened from a copy of the write-select path, so the wordline
+   is charged to VDD through the closed switch first and the plate rises after
+   it. Droop is now under 1.3% of VDD at every corner.
+
+4. Sense amplifier kickback read a 0 as a 1
+===========================================
+
+Case
+   At typical, a read of 0 with the RBL at VDD and VREF 50 mV below came out
+   as 1.
+
+Cause
+   When SE rises, the tail node of the input pair falls and couples through
+   the gate of the RBL input device. RBL, about 34 fF and floating, dropped
+   by 80 mV before the latch had decided, while VREF, held by the bench
+   source, did not move. A slow SE edge made it worse.
+
+Fix
+   Each column samples VREF onto a reference line (REFL) through a precharge
+   device in the precharge phase. REFL floats in the access phase with a MIM
+   capacitor that matches RBL, so the kickback moves both inputs alike. The SE
+   driver was widened to 4 um and the sense amplifier tail set to 4 um.
+
+5. DICE cell powered up into a fourth stable state at fast
+=========================================================
+
+Case
+   With 0.84 um storage NMOS, every cell that powered up at fast (ff, 0.66 V,
+   70 C) settled with all four nodes at 0.47 V and drew 2 uA, 0.52 mA for
+   the array.
+
+Cause
+   The symmetric point of a DICE latch is stable when the loop gain there is
+   below one. With the strong LVT PMOS the nodes sit high, where the PMOS is
+   in its linear region and its output conductance outweighs both
+   transconductances.
+
+Fix
+   The storage NMOS went to 1.26 um. The symmetric point is then unstable at
+   every corner and each cell falls into a 0 or 1 from the supply ramp.
+
+6. Sense enable trip moved with temperature and supply
+======================================================
+
+Case
+   With the first XOR (two stacked minimum PMOS against a 1 um NMOS at the
+   RRBL input) the RRBL drop at the SE trip at weak_nmos was 62 mV at 0.54 V
+   and 0 C and 138 mV at 0.66 V and 70 C; the smallest over the largest drop
+   was 0.45 there and 0.65 at typical.
+
+Cause
+   At fs the LVT PMOS is up to 56 times stronger than the NMOS, so the XOR
+   tripped just under VDD, where the trip depends strongly on the ratio of the
+   two devices, which changes with temperature, and on the supply.
+
+Fix
+   Three stacked 0.84 um PMOS against an 8 um NMOS at the RRBL input. With
+   minimum devices there the SE edge came 70 ns later at slow and every
+   calibration trial there read too late, so the stage was widened twice
+   over. The temperature shift is now small at every corner; the supply shift
+   remains (ratio 0.60 at weak_nmos and 0.69 at fast, against 0.75), and the
+   row calibration_drift stays open there.
