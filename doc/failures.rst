@@ -3,8 +3,11 @@ Design failures met
 =====================
 
 Each entry names the failing case, its cause and the fix that is in the
-design now. Figures come from schematic simulations with the kit's
-continuous models.
+design now. Every figure is from the schematic, simulated in ngspice with the
+kit's continuous models through `signoff sim` at the corner named. Entries 1,
+4 and 5 were found with short block decks that are not kept in the project;
+entries 2 and 3 with the boost bench, entries 6 and 7 with the xor_trip and
+column benches, entry 8 with the macro bench.
 
 1. Up-shifter could not flip at slow
 ====================================
@@ -118,3 +121,39 @@ Fix
    over. The temperature shift is now small at every corner; the supply shift
    remains (ratio 0.60 at weak_nmos and 0.69 at fast, against 0.75), and the
    row calibration_drift stays open there.
+
+7. Calibration read too late at slow
+====================================
+
+Case
+   With minimum PMOS in the XOR stack of entry 6, the column bench at slow
+   (0.54 V, 0 C) saw SE rise 350 to 450 ns after the falling clock edge and
+   Q15 move after the next rising edge, so every calibration trial failed
+   (errors 103, k_final 1).
+
+Cause
+   Three stacked 0.42 um LVT PMOS charge the XOR's first node with about
+   0.1 uA at slow.
+
+Fix
+   The stack and its NMOS were doubled in width, and the MIM capacitor that
+   had been added to RRBL to set the replica ratio was removed, since RBL is
+   fully discharged by SE at typical in any case. Calibration now ends at
+   k = 3 in 9 clocks at slow; read access there is still 499 ns against
+   300 ns, listed as unmet.
+
+8. Co-simulation time reversal voided the macro run
+===================================================
+
+Case
+   The first typical macro run printed "time reversal in Icarus Shim VPI" four
+   times around rising clock edges, and a run with any ngspice error is void.
+
+Cause
+   ngspice rejected analog steps of a few picoseconds after the Verilog side
+   had already run to the end of them; the shim cannot step back and reports
+   any rollback longer than one Verilog tick, which was 1 ps.
+
+Fix
+   The bench drivers use a 1 ns time precision, so such rollbacks stay inside
+   one tick. Pins still follow CLK within 0.4 ns.

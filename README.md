@@ -30,7 +30,43 @@ is meant for the always-on logic of implants and small satellites.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below is `spec/table.md` of the `signoff run` made by `.ci/run` in a
+clean clone of commit 9b0597d; the only later changes are to the pending list
+and the documents.
+Every figure comes from the schematic, simulated in ngspice with the kit's
+continuous models at the corners of the specification; no layout is drawn or
+extracted yet. "Worst" is the worst value over the corners and mismatch
+samples that the row names, and "Where" is the run that gave it.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Checkerboard and inverse, bit errors after calibration, 1 MHz, typical | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
+| Checkerboard and inverse, bit errors after calibration, 1 MHz, every corner | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
+| Controller clocks from reset release to calibration done | at most 64 | 9 | clocks | typical | 9 | 9 | met on the schematic |
+| Core supply current, reads and writes alternating at 1 MHz | at most 3 | 2.3925 | uA | typical | 2.3925 | 2.3925 | met on the schematic |
+| Read access, clock to 1.8 V output, critical column | at most 300 | 499.44 | ns | slow | 499.44 | 499.44 | missed on the schematic |
+| Critical-column read errors after calibration, worst-case leakage loads | at most 0 | 103 | bits | slow sample 1 | 0 | 103 | missed on the schematic |
+| Boosted write, clock to the last of the four storage nodes flipped | at most 500 | 302.78 | ns | slow sample 40 | 203.51 | 302.78 | met on the schematic |
+| 70 ps, plus or minus 75 uA on any single storage node, hold and read | at most 0 | 0 | cells | typical | 0 | 0 | met on the schematic |
+| Array standby leakage | at most 1 | 63.916 | uA | fast | 63.916 | 63.916 | missed on the schematic (stretch) |
+| Model bitline swing at sense enable against the transistors | at most 15 |  | % |  |  |  | not measured |
+| Self-checking controller bench around the macro model | at most 0 |  | checks |  |  |  | not measured |
+| Unknown controller outputs after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Routing violations of the controller layout | at most 0 |  | markers |  |  |  | not measured |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Critical-column calibration, scored writes and reads, every corner | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
+| RBL swing at SE with three active dummies; VREF gap of 50 mV plus 3 sigma of offset | at least 65 | 319.52 | mV | weak_nmos | 319.52 | 659.01 | met on the schematic |
+| Array standby leakage at every corner, printed only | at most 1 | 128.33 | uA | weak_nmos | 0.0035693 | 128.33 | missed on the schematic (stretch) |
+| VBST droop from the boost peak to the end of the access phase | at most 10 | 5.158 | % of VDD | fast | 0.22789 | 5.158 | met on the schematic |
+| Smallest over largest RRBL drop at the SE trip, 0 and 70 C, 0.54 and 0.66 V; one calibration step buys 0.75 | at least 0.75 | 0.60336 |  | weak_nmos | 0.60336 | 0.81105 | missed on the schematic |
+
+The rows that are missed or not measured stand in `signoff/pending` with
+their reasons. Read access at slow (0.54 V, 0 C) is 499 ns against 300 ns,
+and with mismatch the read runs past the access phase in 40 of 50 samples; at
+typical it is 70 ns. The whole macro writes and reads the checkerboard and its
+inverse with zero errors at all five corners, and calibrates in 9 clocks.
+
 
 ## 3. Use
 
@@ -76,4 +112,17 @@ are listed, each with its reason, in `signoff/pending`, which CI prints.
 
 ## 6. Run times
 
-RUN_TIMES
+The figures below are the wall times of single runs inside that `signoff run`,
+which ran 8 simulations at a time on 8 cores, one ngspice thread each; each
+run is one process, so its CPU time is within a few percent of its wall time.
+
+| Run | Simulated time | Wall time |
+|---|---|---|
+| macro bench, typical | 84 us (ramp, 9 calibration clocks, 66 test cycles) | 25 min |
+| column bench, one mismatch sample at slow | 32 to 40 us | 4 min |
+| column bench, typical | 32 us | 3 min |
+| whole `.ci/run`: build, tests, `signoff run` with the planted fault | | 47 min |
+
+The five macro corners run side by side and set the length of the whole run;
+the 50 column samples fill the remaining cores.
+
