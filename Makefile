@@ -2,13 +2,28 @@
 # Makefile : builds and checks of the indigo-latch macro
 # ==============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/indigo_latch.toml
+HOST_PYTHON ?= python3
+VENV        := build/venv
+PYTHON      := $(VENV)/bin/python
+SIGNOFF     ?= signoff
+CONFIG      := signoff/indigo_latch.toml
 
-.PHONY: all netlists check-netlists macro test signoff clean
+.PHONY: all netlists check-netlists macro test signoff clean venv
 
 all: netlists xschem cosim cosim-column
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+# The tests and tools run in a virtual environment under build/, made from
+# requirements.txt, so that a fresh machine needs nothing installed by hand.
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 include mk/xschem.mk
 include mk/controller.mk
@@ -21,11 +36,11 @@ include mk/column.mk
 # the committed files differ from what the generator writes now.
 
 netlists:
-	$(PYTHON) tools/gen_netlists.py --out netlists
+	$(HOST_PYTHON) tools/gen_netlists.py --out netlists
 
 check-netlists:
 	@rm -rf build/netlists
-	$(PYTHON) tools/gen_netlists.py --out build/netlists
+	$(HOST_PYTHON) tools/gen_netlists.py --out build/netlists
 	diff -r netlists build/netlists
 
 # ------------------------------------------------------------------------------
@@ -35,7 +50,7 @@ check-netlists:
 macro: all
 	$(SIGNOFF) sim $(CONFIG) macro --corner typical
 
-test: all check-netlists controller-test
+test: all venv check-netlists controller-test
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -6,6 +6,7 @@
 .param tramp     = 1u
 .param release   = {1.25*period}
 .param run_limit = {24*period}
+.param tmax      = 2n
 
 * ------------------------------------------------------------------------------
 * Supplies, clock and reset
@@ -46,9 +47,12 @@ xdut clk ce we a0 a1 a2 a3
 * one falling clock edge each.
 *
 * Each measure that can fail starts from -1, and the figures of a read are
-* printed only when SE rose in its access phase.
+* printed only when SE rose in its access phase. swing_growth is the swing
+* with three active dummies over that with four, printed only when all four
+* reads gave one.
 
 .csparam cycle  = {period}
+.csparam tmax   = {tmax}
 .csparam finish = {run_limit}
 .csparam supply = {vdd}
 .csparam half   = {vdd/2}
@@ -58,10 +62,10 @@ xdut clk ce we a0 a1 a2 a3
 .control
 set num_threads=1
 save clk mark seq_done wrong1 wrong2 wrong3 wrong4
-save xdut.xarr.se xdut.xarr.xcol15.rbl
+save xdut.xarr.xcol15.xsa.se xdut.xarr.xcol15.rbl
 
 stop when v(seq_done) > $&high18
-tran 20n $&finish uic
+tran 1n $&finish 0 $&tmax uic
 
 let t_seq_done = -1
 meas tran t_seq_done when v(seq_done)=$&half18 rise=1
@@ -70,23 +74,33 @@ if t_seq_done gt 0
   meas tran t_mark when v(mark)=$&half18 rise=1
   let last  = length(time) - 1
   let wrong = 0
+  let swings = vector(4)
+  let found = 0
 
   foreach k 1 2 3 4
     let t_se = -1
     meas tran t_read when v(clk)=$&half18 fall=$k from=$&t_mark
     let t_read_end = t_read + cycle/2
-    meas tran t_se when v(xdut.xarr.se)=$&half rise=1 from=$&t_read to=$&t_read_end
+    meas tran t_se when v(xdut.xarr.xcol15.xsa.se)=$&half rise=1 from=$&t_read to=$&t_read_end
     if t_se gt 0
       meas tran rbl_at_se find v(xdut.xarr.xcol15.rbl) at=$&t_se
       let se_ns    = (t_se - t_read)*1e9
       let swing_mv = (supply - rbl_at_se)*1e3
       echo "se_ns_k$k = $&se_ns"
       echo "swing_mv_k$k = $&swing_mv"
+      let swings[$k - 1] = swing_mv
+      let found = found + 1
     end
     let wrong = wrong + (v(wrong$k)[last] gt half18)
   end
 
   echo "wrong_reads = $&wrong"
+
+  * growth of the swing for one calibration step, four dummies to three
+  if found eq 4
+    let swing_growth = swings[2]/swings[3]
+    echo "swing_growth = $&swing_growth"
+  end
 end
 .endc
 

@@ -44,10 +44,18 @@ XMNA  Y     A     VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as
 XMNB  Y     B     VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
 .ends phase_control_nor2_hv
 
-* wordline gate, a copy of the data row gate and driver
+* wordline driver, a copy of the data row driver
 * It must match row_decoder_gate device for device, so that a dummy
-* wordline rises with a data wordline and SELD with a write select.
-.subckt phase_control_wl_gate SAB SBB ENB WL VDD VSS
+* wordline rises with a data wordline.
+.subckt phase_control_wl_gate SB CLK WL VDD VSS
+XMPS  P1    SB    VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=4    L=0.35 ad=1.16   as=1.16   pd=8.58  ps=8.58 
+XMPC  WL    CLK   P1    VDD   sky130_fd_pr__pfet_01v8_lvt W=4    L=0.35 ad=1.16   as=1.16   pd=8.58  ps=8.58 
+XMNS  WL    SB    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt W=2    L=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58 
+XMNC  WL    CLK   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt W=1    L=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58 
+.ends phase_control_wl_gate
+
+* write select gate, a copy of the write row gate
+.subckt phase_control_sel_gate SAB SBB ENB WL VDD VSS
 XMPA  P1    SAB   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1   ps=3.1  
 XMPB  P2    SBB   P1    VDD   sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1   ps=3.1  
 XMPC  WLN   ENB   P2    VDD   sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1   ps=3.1  
@@ -58,7 +66,7 @@ XMPI  WLB   WLN   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.243
 XMNI  WLB   WLN   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
 XMPD  WL    WLB   VDD   VDD   sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58 
 XMND  WL    WLB   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt W=2    L=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58 
-.ends phase_control_wl_gate
+.ends phase_control_sel_gate
 
 * ------------------------------------------------------------------------------
 * Phase control
@@ -67,7 +75,7 @@ XMND  WL    WLB   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt W=2    L=0.35 ad=0.58 
 * above its source and stays off.
 
 .subckt phase_control CLK CE WE RSEL0 RSEL1
-+ PCH_N RDENB WWINB WREN BOOST SWN OPEN DWL0 DWL1 DWL2 DWL3
++ PCH_N READB WWINB WREN BOOST SWN OPEN DWL0 DWL1 DWL2 DWL3
 + VDD VDD18 VSS
 
 * latched controls
@@ -75,9 +83,7 @@ XCK1 CLK   ACC   VDD VSS phase_control_inv
 XCE1 CE    CEB   VDD VSS phase_control_inv
 XWE1 WE    WEB   VDD VSS phase_control_inv
 
-* read and write windows, active low to the row gates
-XRD1 CLK   CEB   WE    RDEN  VDD VSS phase_control_nor3
-XRD2 RDEN  RDENB VDD VSS phase_control_drv
+* write window, active low to the write row gates
 XWW1 CLK   CEB   WEB   WWIN  VDD VSS phase_control_nor3
 XWW2 WWIN  WWINB VDD VSS phase_control_drv
 
@@ -90,8 +96,8 @@ XWR3 WRENN WREN  VDD VSS phase_control_drv
 * The read flag is shifted up while the latches are open, so the falling
 * clock edge reaches PCH_N through one 1.8 V gate, ahead of the wordlines.
 XPC1 CEB   WE    READ  VDD VSS phase_control_nor2
-XPC2 READ  NREAD VDD VSS phase_control_inv
-XPC3 NREAD READ  NREAD18 VDD VDD18 VSS up_shifter
+XPC2 READ  READB VDD VSS phase_control_inv
+XPC3 READB READ  NREAD18 VDD VDD18 VSS up_shifter
 XPC4 CLK   NREAD18 PCH_N VDD18 VSS phase_control_nor2_hv
 
 * boost switch
@@ -99,7 +105,7 @@ XPC4 CLK   NREAD18 PCH_N VDD18 VSS phase_control_nor2_hv
 * after the wordline driver has pulled WWL to VDD, and closes only after both
 * the window and the bottom plate have fallen. The plate thus never lifts
 * VBST before WWL is charged, which would overshoot and then share charge.
-XSD1 VSS   VSS   WWINB SELD VDD VSS phase_control_wl_gate
+XSD1 VSS   VSS   WWINB SELD VDD VSS phase_control_sel_gate
 XSW1 SELD  BOOST SWINB VDD VSS phase_control_nor2
 XSW2 SWINB SWIN  VDD VSS phase_control_inv
 XSW3 SWIN  SWINB SWN   VDD VDD18 VSS up_shifter
@@ -117,12 +123,19 @@ XOP3 OPENI OPENB VDD VSS phase_control_inv
 XOP4 OPENB OPEN  VDD VSS phase_control_drv
 
 * dummy wordlines, RSEL + 1 of them rise with a read
+* The selects settle in the precharge phase, so CLK alone times the rise.
 XDS1 RSEL0 RSEL1 NONE  VDD VSS phase_control_nor2
 XDS2 RSEL0 RSEL0B VDD VSS phase_control_inv
 XDS3 RSEL1 RSEL1B VDD VSS phase_control_inv
-XDW0 VSS    VSS    RDENB DWL0 VDD VSS phase_control_wl_gate
-XDW1 NONE   VSS    RDENB DWL1 VDD VSS phase_control_wl_gate
-XDW2 RSEL1B VSS    RDENB DWL2 VDD VSS phase_control_wl_gate
-XDW3 RSEL0B RSEL1B RDENB DWL3 VDD VSS phase_control_wl_gate
+XDA1 READB NONE   DS1 VDD VSS phase_control_nor2
+XDA2 READB RSEL1B DS2 VDD VSS phase_control_nor2
+XDA3 READB RSEL0B RSEL1B DS3 VDD VSS phase_control_nor3
+XDB1 DS1 DSB1 VDD VSS phase_control_inv
+XDB2 DS2 DSB2 VDD VSS phase_control_inv
+XDB3 DS3 DSB3 VDD VSS phase_control_inv
+XDW0 READB CLK DWL0 VDD VSS phase_control_wl_gate
+XDW1 DSB1  CLK DWL1 VDD VSS phase_control_wl_gate
+XDW2 DSB2  CLK DWL2 VDD VSS phase_control_wl_gate
+XDW3 DSB3  CLK DWL3 VDD VSS phase_control_wl_gate
 
 .ends phase_control

@@ -8,7 +8,7 @@ XSCHEM_DIR      := xschem
 XSCHEM_RC       := $(XSCHEM_DIR)/xschemrc
 XSCHEM_OUT      := build/xschem
 XSCHEM_HOME     := $(or $(HOME),$(abspath $(XSCHEM_OUT)/home))
-XSCHEM_CELLS    := dice_cell sense_amp up_shifter boost
+XSCHEM_CELLS    := dice_cell up_shifter boost
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_OUT)/%.spice)
 
 .PHONY: xschem

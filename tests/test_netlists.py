@@ -17,7 +17,7 @@ import gen_netlists  # noqa: E402
 CORE_MODELS = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
 HV_MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
 HV_CELLS = {"up_shifter", "boost", "phase_control"}
-OWN_CELLS = ["dice_cell", "replica_active", "replica_sleep", "precharge", "sense_xor",
+OWN_CELLS = ["dice_cell", "dice_check", "replica_active", "replica_sleep", "precharge", "sense_xor",
              "sense_amp", "up_shifter", "write_driver", "input_latch", "phase_control",
              "row_decoder", "wwl_driver", "boost"]
 
@@ -79,6 +79,12 @@ def test_core_devices_are_lvt_at_035(cell):
         assert float(found["w"]) >= 0.42, line
 
 
+def test_check_stack_is_weaker():
+    reads = [line for line in mos_lines(cell_file("dice_check")) if line.split()[0].startswith("XMR")]
+    assert len(reads) == 4
+    assert all(float(params(line)["w"]) >= 1.0 for line in reads)
+
+
 def test_read_stack_is_wide():
     reads = [params(line) for line in mos_lines(cell_file("dice_cell"))
              if line.split()[1] in ("RBL", "RN")]
@@ -99,7 +105,8 @@ def test_generated_netlists_match_committed(tmp_path):
 
 def test_array_counts():
     text = gen_netlists.column()
-    assert len(re.findall(r"^XC\d+ .* dice_cell$", text, re.M)) == 16
+    assert len(re.findall(r"^XC\d+ .* dice_cell$", text, re.M)) == 15
+    assert re.search(r"^XC15 .* dice_check$", text, re.M)
     replica = gen_netlists.replica()
     assert len(re.findall(r"replica_active$", replica, re.M)) == 4
     assert len(re.findall(r"replica_sleep$", replica, re.M)) == 28
@@ -111,7 +118,8 @@ def test_critical_array_keeps_one_column_and_loads():
     critical = gen_netlists.array([15])
     assert len(re.findall(r" column$", critical, re.M)) == 1
     assert "XCOL15" in critical
-    assert re.search(r"^CL_SE ", critical, re.M)
+    assert len(re.findall(r"^XLS\d+[PN] \S+ SEN ", critical, re.M)) == 30
+    assert len(re.findall(r"^XLR\d+_\d+ VSS RWL\d+ ", critical, re.M)) == 15 * 16
 
 
 def test_no_multiplier_on_own_subcircuits():

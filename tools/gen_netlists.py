@@ -14,6 +14,7 @@ import pathlib
 
 WORDS = 16
 BITS = 16
+CHECK_WORD = 15
 
 # ------------------------------------------------------------------------------
 # Estimated wire loads (F)
@@ -29,7 +30,7 @@ WIRE = {
     "rwl":   "18f",    # 90 um of metal 3
     "wwl":   "18f",
     "dwl":   "18f",
-    "se":    "22f",    # across 16 columns and the replica
+    "sen":   "22f",    # across 16 columns and the replica
     "pch":   "22f",
     "wren":  "22f",
     "vbst":  "50f",    # 16 driver n-wells and the boost strap
@@ -53,19 +54,20 @@ def ports(prefix, count):
 
 def column():
     lines = [HEADER.format(name="column", description="one data column with its periphery")]
-    lines.append(".subckt column D WREN PCH_N SE VREF Q")
+    lines.append(".subckt column D WREN PCH_N SEN VREF Q")
     lines.append(f"+ {ports('RWL', WORDS)}")
     lines.append(f"+ {ports('WWL', WORDS)}")
     lines.append("+ VDD VDD18 VSS")
     lines.append("")
     lines.append("* cells")
     for word in range(WORDS):
-        lines.append(f"XC{word:<2d} WBL WBLB WWL{word:<2d} RWL{word:<2d} RBL VDD VSS dice_cell")
+        cell = "dice_check" if word == CHECK_WORD else "dice_cell"
+        lines.append(f"XC{word:<2d} WBL WBLB WWL{word:<2d} RWL{word:<2d} RBL VDD VSS {cell}")
     lines.append("")
     lines.append("* periphery")
     lines.append("XWD D WREN WBL WBLB VDD VSS write_driver")
     lines.append("XPC PCH_N RBL VDD precharge")
-    lines.append("XSA RBL REFL SE SAO SAOB VDD VSS sense_amp")
+    lines.append("XSA RBL REFL SEN SAO SAOB VDD VSS sense_amp")
     lines.append("XUS SAO SAOB Q VDD VDD18 VSS up_shifter")
     lines.append("")
     lines.append("* sampled reference line")
@@ -90,7 +92,7 @@ def column():
 
 def replica():
     lines = [HEADER.format(name="replica", description="replica column pair and sense enable")]
-    lines.append(".subckt replica DWL0 DWL1 DWL2 DWL3 PCH_N SE VDD VSS")
+    lines.append(".subckt replica DWL0 DWL1 DWL2 DWL3 PCH_N SEN VDD VSS")
     lines.append("")
     lines.append("* RRBL, four selectable active dummies among sleeping ones")
     for index in range(4):
@@ -105,7 +107,7 @@ def replica():
     lines.append("* precharge and sense enable")
     lines.append("XPA PCH_N RRBL  VDD precharge")
     lines.append("XPB PCH_N RRBLB VDD precharge")
-    lines.append("XSX RRBL RRBLB SE VDD VSS sense_xor")
+    lines.append("XSX RRBL RRBLB PCH_N SEN VDD VSS sense_xor")
     lines.append("")
     lines.append("* dummy wordline loads, 15 read gates each as on a data row")
     for index in range(4):
@@ -139,30 +141,39 @@ def array(columns):
     lines.append("+ DWL0 DWL1 DWL2 DWL3 VDD VDD18 VSS")
     lines.append("")
     lines.append("* replica and sense enable")
-    lines.append("XREP DWL0 DWL1 DWL2 DWL3 PCH_N SE VDD VSS replica")
+    lines.append("XREP DWL0 DWL1 DWL2 DWL3 PCH_N SEN VDD VSS replica")
     lines.append("")
     lines.append("* data columns")
     for bit in columns:
-        lines.append(f"XCOL{bit:<2d} D{bit} WREN PCH_N SE VREF Q{bit} {ports('RWL', WORDS)} "
+        lines.append(f"XCOL{bit:<2d} D{bit} WREN PCH_N SEN VREF Q{bit} {ports('RWL', WORDS)} "
                      f"{ports('WWL', WORDS)} VDD VDD18 VSS column")
     lines.append("")
     missing = [bit for bit in range(BITS) if bit not in columns]
     if missing:
         count = len(missing)
-        lines.append(f"* loads of the {count} columns left out, per column:")
-        lines.append("* a read gate on each RWL, four access gates on each WWL,")
-        lines.append("* a sense amplifier tail on SE and a precharge gate on PCH_N")
-        lines.append(f"CL_SE   SE    VSS {count * 14}f")
-        lines.append(f"CL_PCH  PCH_N VSS {count * 3.5}f")
+        lines.append(f"* loads of the {count} columns left out, per column: a read gate on")
+        lines.append("* each RWL and the SE inverter of the sense amplifier on SEN, as devices,")
+        lines.append("* since the gate capacitance below threshold sets the wordline and SEN")
+        lines.append("* edges that the replica tracks; four access gates on each WWL and two")
+        lines.append("* precharge gates on PCH_N, as capacitors")
+        for bit in missing:
+            lines.append(f"XLS{bit}P VDD SEN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 "
+                         "ad=0.435 as=0.435 pd=3.58 ps=3.58")
+            lines.append(f"XLS{bit}N VSS SEN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 "
+                         "ad=0.2436 as=0.2436 pd=2.26 ps=2.26")
+        for word in range(WORDS):
+            for bit in missing:
+                lines.append(f"XLR{word}_{bit} VSS RWL{word} VSS VSS sky130_fd_pr__nfet_01v8_lvt "
+                             "W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58")
+        lines.append(f"CL_PCH  PCH_N VSS {count * 7}f")
         lines.append(f"CL_WREN WREN  VSS {count * 4}f")
         for word in range(WORDS):
-            lines.append(f"CL_RWL{word:<2d} RWL{word:<2d} VSS {count * 3.5}f")
             lines.append(f"CL_WWL{word:<2d} WWL{word:<2d} VSS {count * 6}f")
         for bit in missing:
             lines.append(f"RL_Q{bit:<2d} Q{bit} VSS 1G")
         lines.append("")
     lines.append("* wire loads")
-    lines.append(f"CW_SE   SE    VSS {WIRE['se']}")
+    lines.append(f"CW_SEN  SEN   VSS {WIRE['sen']}")
     lines.append(f"CW_PCH  PCH_N VSS {WIRE['pch']}")
     lines.append(f"CW_WREN WREN  VSS {WIRE['wren']}")
     for word in range(WORDS):
@@ -194,9 +205,9 @@ def top(name, array_name):
     lines.append("XLR1 RSEL1 OPEN RSELL1 RSELLB1 VDD VSS input_latch")
     lines.append("")
     lines.append("* control")
-    lines.append("XPH CLK CEL WEL RSELL0 RSELL1 PCH_N RDENB WWINB WREN BOOST SWN OPEN")
+    lines.append("XPH CLK CEL WEL RSELL0 RSELL1 PCH_N READB WWINB WREN BOOST SWN OPEN")
     lines.append("+ DWL0 DWL1 DWL2 DWL3 VDD VDD18 VSS phase_control")
-    lines.append(f"XDEC AL0 AL1 AL2 AL3 RDENB WWINB {ports('RWL', WORDS)}")
+    lines.append(f"XDEC AL0 AL1 AL2 AL3 READB CLK WWINB {ports('RWL', WORDS)}")
     lines.append(f"+ {ports('SEL', WORDS)} VDD VSS row_decoder")
     lines.append("")
     lines.append("* write wordlines")

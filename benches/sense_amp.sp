@@ -1,0 +1,119 @@
+* ==============================================================================
+* sense_amp.sp : sense amplifier resolution time and input offset
+* ==============================================================================
+
+.param dvin = 0
+.param tmax = 0.25n
+
+* ------------------------------------------------------------------------------
+* Lines, enable and load
+* ------------------------------------------------------------------------------
+* RBL and REFL are precharged through the column's own precharge devices
+* onto equal line capacitances, to VREF + dvin and VREF, and float once
+* PCH_N rises. SEN comes from sense_xor, whose RRBL input is ramped, and
+* carries the other fifteen column SE inverters. The outputs drive the
+* up-shifter.
+
+VVDD   vdd   0 {vdd}
+VVDD18 vdd18 0 {vdd18}
+VVREF  vref  0 {vdd-0.05}
+VVIN   vin   0 {vdd-0.05+dvin}
+VPCH   pch_src 0 PWL(0 0 20n 0 21n {vdd18})
+VRRBL  rrbl  0 PWL(0 {vdd} 40n {vdd} 60n 0)
+
+XBP pch_src 0 0 vdd18 vdd18 pch_n sky130_fd_sc_hd__buf_2
+
+XPR pch_n rbl  vin  precharge
+XPF pch_n refl vref precharge
+XCR rbl  0 sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8
+XCF refl 0 sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8
+CW_RBL  rbl  0 14f
+CW_REFL refl 0 14f
+
+XSX rrbl vdd pch_n sen vdd 0 sense_xor
+XL1  vdd vref sen l1  lb1  vdd 0 sense_amp
+XL2  vdd vref sen l2  lb2  vdd 0 sense_amp
+XL3  vdd vref sen l3  lb3  vdd 0 sense_amp
+XL4  vdd vref sen l4  lb4  vdd 0 sense_amp
+XL5  vdd vref sen l5  lb5  vdd 0 sense_amp
+XL6  vdd vref sen l6  lb6  vdd 0 sense_amp
+XL7  vdd vref sen l7  lb7  vdd 0 sense_amp
+XL8  vdd vref sen l8  lb8  vdd 0 sense_amp
+XL9  vdd vref sen l9  lb9  vdd 0 sense_amp
+XL10 vdd vref sen l10 lb10 vdd 0 sense_amp
+XL11 vdd vref sen l11 lb11 vdd 0 sense_amp
+XL12 vdd vref sen l12 lb12 vdd 0 sense_amp
+XL13 vdd vref sen l13 lb13 vdd 0 sense_amp
+XL14 vdd vref sen l14 lb14 vdd 0 sense_amp
+XL15 vdd vref sen l15 lb15 vdd 0 sense_amp
+CW_SEN sen 0 22f
+
+XSA rbl refl sen out outb vdd 0 sense_amp
+XUS out outb q vdd vdd18 0 up_shifter
+CQ q 0 10f
+
+* ------------------------------------------------------------------------------
+* Runs and figures
+* ------------------------------------------------------------------------------
+* resolution_ns runs from SE to the first output at mid-rail, the worse of
+* RBL 20 mV under and 20 mV over REFL; wrong counts the two decisions that
+* came out the other way or not at all. offset_mv is the RBL step over REFL
+* at which the decision turns, by bisection over +-60 mV with the sample's
+* mismatch kept across the runs.
+
+.csparam tmax = {tmax}
+.csparam half = {vdd/2}
+
+.control
+set num_threads=1
+save xsa.se out outb
+let tstop = 200e-9
+let resolution = vector(2)
+let wrong = 0
+let index = 0
+let low = -0.06
+let high = 0.06
+let middle = 0
+let count = 0
+foreach step -0.02 0.02
+  alterparam dvin = $step
+  reset
+  tran 0.05n $&tstop 0 $&tmax
+  let t_out = 1
+  let t_outb = 1
+  meas tran t_se when v(xsa.se)=$&half rise=1
+  meas tran t_out when v(out)=$&half rise=1
+  meas tran t_outb when v(outb)=$&half rise=1
+  let last = length(time) - 1
+  let read_one = (v(out)[last] gt half) & (v(outb)[last] lt half)
+  let read_zero = (v(outb)[last] gt half) & (v(out)[last] lt half)
+  let resolution[index] = (min(t_out, t_outb) - t_se)*1e9
+  if index eq 0
+    let wrong = wrong + (read_one eq 0)
+  else
+    let wrong = wrong + (read_zero eq 0)
+  end
+  let index = index + 1
+end
+let resolution_ns = maximum(resolution)
+echo "resolution_ns = $&resolution_ns"
+echo "wrong = $&wrong"
+
+while count < 9
+  let middle = (low + high)/2
+  alterparam dvin = $&middle
+  reset
+  tran 0.05n $&tstop 0 $&tmax
+  let last = length(time) - 1
+  if v(out)[last] gt v(outb)[last]
+    let low = middle
+  else
+    let high = middle
+  end
+  let count = count + 1
+end
+let offset_mv = (low + high)/2*1000
+echo "offset_mv = $&offset_mv"
+.endc
+
+.end
