@@ -25,9 +25,9 @@ RDATA data_src data 1k
 * Control, bootstrap and drivers
 * ------------------------------------------------------------------------------
 
-XPH clk ce we 0 0 pch_n rdenb wwinb wren boost swn open dwl0 dwl1 dwl2 dwl3
+XPH clk ce we 0 0 pch_n readb wwinb wren boost swn open dwl0 dwl1 dwl2 dwl3
 + vdd vdd18 0 phase_control
-XDEC 0 0 0 0 vdd wwinb rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11
+XDEC 0 0 0 0 readb clk wwinb rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11
 + rwl12 rwl13 rwl14 rwl15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
 + sel12 sel13 sel14 sel15 vdd 0 row_decoder
 XBST boost swn vbst vdd vdd18 0 boost
@@ -99,9 +99,10 @@ XC15 wbl15 wblb15 wwl0 0 rbl15 vdd 0 dice_cell
 * writes 0 back. VBST is read at its peak, just before the bottom plate
 * falls, and when the last of cell 15's four nodes crosses VDD/2.
 
-.tran 20n 5.5u
+.tran 0.1n 5.5u 0 2n
 
 .control
+set num_threads=1
 save v(vdd) v(clk) v(vbst) v(boost) v(wwl0) v(xc15.x1) v(xc15.x2) v(xc15.x3) v(xc15.x4)
 run
 let half = v(vdd)[length(v(vdd))-1]/2

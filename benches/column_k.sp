@@ -91,7 +91,9 @@ if t_seq_done gt 0
       let swings[$k - 1] = swing_mv
       let found = found + 1
     end
-    let wrong = wrong + (v(wrong$k)[last] gt half18)
+    let wrong_k = (v(wrong$k)[last] gt half18)
+    echo "wrong_k$k = $&wrong_k"
+    let wrong = wrong + wrong_k
   end
 
   echo "wrong_reads = $&wrong"

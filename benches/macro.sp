@@ -6,6 +6,7 @@
 .param tramp   = 1u
 .param release = {2.25*period}
 .param horizon = {100*period}
+.param tmax    = 20n
 
 * ------------------------------------------------------------------------------
 * Supplies, clock and reset
@@ -79,12 +80,14 @@ CQ15 q15 0 10f
 .csparam core    = {vdd/2}
 .csparam cycle   = {period}
 .csparam horizon = {horizon}
+.csparam tmax    = {tmax}
 
 .control
+set num_threads=1
 save clk rst_n cal_done cal_fail seq_done seq_late err0 err1 err2 err3 err4 err5 err6 err7 err8
 + i(vvdd) xdut.wwl0 xdut.xarr.xcol0.wblb
 stop when v(seq_late) > $&half
-tran 100n $&horizon
+tran 10n $&horizon 0 $&tmax
 let last = length(time) - 1
 
 meas tran t_release when v(rst_n)=$&half rise=1
