@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
 CONFIG      := signoff/indigo_latch.toml
 
-.PHONY: all netlists check-netlists macro test signoff clean venv
+.PHONY: all netlists check-netlists macro test signoff crossings clean venv
 
 all: netlists xschem cosim cosim-column
 
@@ -28,6 +28,7 @@ $(VENV)/.done: requirements.txt
 include mk/xschem.mk
 include mk/controller.mk
 include mk/column.mk
+include mk/crossings.mk
 
 # ------------------------------------------------------------------------------
 # Netlists above the leaf cells

@@ -99,7 +99,7 @@ XC15 wbl15 wblb15 wwl0 0 rbl15 vdd 0 dice_cell
 * writes 0 back. VBST is read at its peak, just before the bottom plate
 * falls, and when the last of cell 15's four nodes crosses VDD/2.
 
-.tran 0.1n 5.5u 0 2n
+.tran 0.1n 5.5u 0 0.5n
 
 .control
 set num_threads=1

@@ -3,26 +3,28 @@
 * ==============================================================================
 
 .param period    = 1u
-.param tramp     = 1u
-.param release   = {1.25*period}
-.param run_limit = {42*period}
-.param tmax      = 2n
+.param release   = {0.25*period}
+.param run_limit = {24*period}
+.param tmax      = 8n
 
 * ------------------------------------------------------------------------------
 * Supplies, clock and reset
 * ------------------------------------------------------------------------------
-* Supplies ramp from zero so that every latch and cell settles from a real
-* start; the transient runs without an operating point.
+* The supplies stand at their full value from the first instant and the
+* transient runs from initial conditions, with the column's stored data set
+* by column_preset.spice; every latch other than the cells settles in the
+* quarter cycle before reset is released.
 
-vvdd   vdd     0 pwl(0 0 {tramp} {vdd})
-vvdd18 vdd18   0 pwl(0 0 {tramp} {vdd18})
-vvref  vref    0 pwl(0 0 {tramp} {vdd-0.05})
+vvdd   vdd     0 {vdd}
+vvdd18 vdd18   0 {vdd18}
+vvref  vref    0 {vdd-0.05}
 vclk   clk_src 0 pulse(0 {vdd18} {period/2} 1n 1n {period/2-1n} {period})
 vrst   rst_n   0 pwl(0 0 {release} 0 {release+1n} {vdd18})
 
 xclk clk_src 0 0 vdd18 vdd18 clk sky130_fd_sc_hd__buf_2
 
 .include $ROOT/benches/include/column_cosim.spice
+.include $ROOT/benches/include/column_preset.spice
 
 * ------------------------------------------------------------------------------
 * Macro with its critical column

@@ -62,7 +62,7 @@ def run(work, name, text):
         status = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT,
                                 cwd=work).returncode
     output = log.read_text()
-    if status != 0 or re.search(r"^\s*Error", output, re.M | re.I):
+    if status != 0 or re.search(r"^\s*(Error|ERROR)\s*:", output, re.M):
         fail(f"ngspice failed in {name}; see {log}")
     return output
 

@@ -5,7 +5,7 @@
 .param period  = 1u
 .param tramp   = 1u
 .param istrike = 75u
-.param tmax    = 2n
+.param tmax    = 8n
 .param o1 = 10n
 .param o2 = 20n
 .param o3 = 30n

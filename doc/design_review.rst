@@ -5,8 +5,11 @@ Design review
 The plan was reviewed before any circuit existed, by reading and hand
 calculation, against the specification and the locked limits. The table
 below keeps each fault with the case that showed it, its severity, the fix
-that is in the design and the bench run that covers it. Rows R11 and later
-come from a second review of the plan.
+that is in the design and the bench run that covers it. Row R11 comes from a
+second review of the plan. Rows R12 to R21 come from a review of the first
+whole circuit, which reran its own benches with more nodes saved and a finer
+step; R18 to R21 come from a hand-calculation review of the revised read
+budget.
 
 .. list-table::
    :header-rows: 1
@@ -103,5 +106,89 @@ come from a second review of the plan.
        follows the supply, and the smallest over the largest drop is 0.60 at
        weak_nmos and 0.69 at fast against the 0.75 that one calibration step
        buys. Still open at those corners.
-     - xor_trip bench at every corner, row calibration_drift (listed in
-       signoff/pending).
+     - sense_xor bench at every corner, row calibration_drift (listed in
+       signoff/pending); cross_cal bench at every corner, row
+       calibration_held.
+
+   * - R12
+     - With no largest step, the seu bench at typical let word 0 lose its 1
+       inside one 14 ns step when WBL returned to 0, so every later hold-1
+       and read-1 strike hit a cell holding 0 and row upset still passed.
+     - blocker
+     - Every transient names its largest step, with gear integration, chosen
+       by a run at a quarter of it. The seu bench checks the four nodes
+       before every strike and every unstruck read, and prints flips only
+       when no such check failed.
+     - Convergence runs in doc/convergence.rst; seu bench at every corner
+       (row upset, bench_errors).
+   * - R13
+     - At slow, k = 4, RWL rose 106 ns after the falling edge and SE 290 ns,
+       the sense amplifier output 440 ns; RBL was fully discharged at SE for
+       every k, so calibration changed nothing.
+     - blocker
+     - One wordline gate after CLK; XOR driving one NMOS gate onto a shared
+       SEN line that falls through NMOS; an SE inverter in each column; an
+       integrating pair into a NOR latch as the sense amplifier.
+     - column bench at slow (read_access, column_mismatch with 50 samples);
+       column_k at every corner.
+   * - R14
+     - Calibration at one end of the temperature and supply range and a read
+       at the other with RSEL held had never been simulated.
+     - major
+     - The cross_cal bench calibrates at 0.66 V and 70 C and reads a weak
+       cell at 0.54 V and 0 C, and the reverse, at each process corner.
+     - cross_cal bench at every corner, row calibration_held.
+   * - R15
+     - The read strikes fell at fixed times, 10 to 200 ns after the falling
+       edge, and missed the sense window at slow.
+     - major
+     - A first, unstruck run of each corner times RWL, SE and the sense
+       amplifier output, and X1 is struck at the RWL rise, halfway to SE,
+       just before SE and during resolution.
+     - seu bench at every corner (row upset; read_errors printed).
+   * - R16
+     - CI took 47 minutes against the 30 aimed at, and five decks ran two
+       threads each.
+     - major
+     - One thread in every deck; largest steps taken from the convergence
+       runs; saved nodes limited to the measured ones.
+     - README run-time table from the clean-clone run.
+   * - R17
+     - make test in a fresh clone stopped at "No module named pytest".
+     - minor
+     - make test builds a virtual environment under build/ from
+       requirements.txt.
+     - make test in a clean clone with an empty HOME (.ci/run).
+   * - R18
+     - At weak_pmos the PMOS-driven edges after the trip add more RBL swing
+       than one step of k.
+     - major
+     - The trip-to-SE path has two PMOS edges (the XOR half and the column
+       SE inverter), each driving one light load; the shared line falls
+       through NMOS.
+     - column_k at every corner, row replica_swing_growth (unmet at
+       weak_pmos and fast, listed).
+   * - R19
+     - A nominal check word passes at k = 4 at every corner, so calibration
+       is idle, and the weak cell misreads at weak_nmos.
+     - major
+     - Word 15 is dice_check, whose four-device read stack carries 0.46 to
+       0.49 of the nominal stack at every corner, under the 0.55 of a cell
+       3 sigma weak. The VREF gap stays at 50 mV.
+     - column bench (k_final); cross_cal bench with the weak cell. The
+       model's margin over 256 cells is not built yet.
+   * - R20
+     - A replica 2 sigma fast takes the margin at slow.
+     - major
+     - The XOR's 14 um NMOS loads RRBL and sets the replica ratio; the weak
+       cell is read at the final setting in cross_cal.
+     - column_mismatch at slow (50 samples); the model's margin row is not
+       built yet.
+   * - R21
+     - Rows in ns at slow can all pass while the swing the replica buys per
+       step of k vanishes at other corners.
+     - major
+     - Row replica_swing_growth: the RBL swing at SE grows by at least 15%
+       from k = 4 to k = 3 at every corner.
+     - column_k at every corner (unmet at weak_pmos and fast, listed with
+       its attempts).

@@ -157,3 +157,117 @@ Cause
 Fix
    The bench drivers use a 1 ns time precision, so such rollbacks stay inside
    one tick. Pins still follow CLK within 0.4 ns.
+
+9. A cell flipped inside one integrator step
+============================================
+
+Case
+   In the seu bench at typical, word 0 was written with 1 and then lost it
+   in one 14 ns step when WBL returned to 0, with its write wordline at 0 V.
+   Every later hold-1 and read-1 strike hit a cell that held 0, 12 of 31
+   reads were wrong, and the upset row still passed.
+
+Cause
+   The transients gave no largest step, so ngspice stepped by up to the
+   print step (20 ns) with the trapezoidal rule, and the bench counted only
+   changes across a strike, never the state that a strike should find.
+
+Fix
+   Every transient names its largest step and runs with gear integration,
+   and each step size was chosen by a run at a quarter of it (doc/convergence.rst).
+   The seu bench checks the four nodes before every strike and the data of
+   every unstruck read, and prints flips only when none of those checks
+   failed.
+
+10. Read access of 499 ns at slow
+=================================
+
+Case
+   At slow (0.54 V, 0 C), k = 3, RWL rose 106 ns after the falling clock
+   edge, SE 290 ns and the sense amplifier output 440 ns, and RBL was fully
+   discharged at SE for every k, so calibration changed nothing.
+
+Cause
+   Five gates followed the falling edge to the wordline, two of them behind
+   three stacked PMOS and one a 2 um driver into 20 row gates. The XOR's
+   first node needed RRBL near ground, the SE driver charged 16 sense
+   amplifier tails from one PMOS, and the sense amplifier's three-high NMOS
+   stack regenerated against 0.42 um PMOS loads.
+
+Fix
+   The row and dummy selects settle in the precharge phase and the wordline
+   rises from CLK through one gate (12 ns at slow). The XOR drives one NMOS
+   gate, which pulls a shared SEN line low, and each column makes its own SE.
+   The sense amplifier is an integrating pair into a cross-coupled NOR latch
+   (36 ns at slow). Read access at slow is 210 ns (column bench, schematic).
+
+11. Sense amplifiers that regenerated too slowly at 0.54 V
+==========================================================
+
+Case
+   In the sense_amp bench at slow, a latch isolated from RBL and REFL by
+   PMOS pass devices had not resolved a 20 mV input after 110 ns, and a
+   double-tail amplifier with an NMOS-held second stage decided by its own
+   mismatch in 4 of 8 samples (offsets beyond 40 mV).
+
+Cause
+   The isolated latch starts near the line voltages, where its NMOS have no
+   overdrive at slow and its PMOS are off. In the double-tail amplifier the
+   second stage was powered before the first stage moved, and at slow its
+   PMOS tail outdrives the NMOS that should hold its outputs low.
+
+Fix
+   The second stage is a cross-coupled pair of NOR gates driven by the first
+   stage's two integrating nodes. It compares the times at which they fall,
+   holds no ratioed fight at any corner, and leaves both outputs low in
+   reset. The offset is 6.4 mV sigma at slow (20 samples, schematic).
+
+12. Critical-column wordlines slower than the dummy wordlines
+=============================================================
+
+Case
+   In the critical-column netlist at weak_pmos, RWL0 reached 0.35 V when the
+   dummy wordlines were at 0.5 V, so the replica started before the cell it
+   stands for.
+
+Cause
+   The fifteen columns left out of the critical netlist loaded each RWL as a
+   linear capacitor of their gate capacitance in inversion, while the dummy
+   wordlines were loaded by real gates, whose capacitance below threshold is
+   much smaller.
+
+Fix
+   The generator loads each RWL and the SEN line with the devices of the
+   fifteen missing columns. The write wordlines and PCH_N keep capacitors.
+
+13. Standby array left at the DICE symmetric point
+==================================================
+
+Case
+   With gear integration the standby bench at fast gave 561 uA for the
+   array, against 64 uA with the trapezoidal rule.
+
+Cause
+   The cells powered up with all four nodes rising alike and, with no
+   mismatch and a damping integrator, stayed at the symmetric point, where
+   each draws about 2 uA. A real cell leaves it within nanoseconds.
+
+Fix
+   The standby bench writes a checkerboard into every row before it
+   measures, so each cell holds data as it would in use (70 uA at fast).
+
+14. SE lifted by PMOS leakage at weak_nmos
+==========================================
+
+Case
+   With a 3 um PMOS and a 0.42 um NMOS in the column SE inverter, a read of
+   1 at weak_nmos returned 0.
+
+Cause
+   At weak_nmos (fs, 70 C) the off PMOS leaked more than the NMOS could sink,
+   so SE sat partway up in the precharge phase and the first stage of the
+   sense amplifier drifted before the read.
+
+Fix
+   The inverter is 1.5 um over 0.84 um; SE sits at 40 mV in the precharge
+   phase at weak_nmos.

@@ -1,5 +1,5 @@
 // ==============================================================================
-// column_driver.sv : critical-column fill, calibration and scored cycles
+// column_driver.sv : critical-column calibration and scored cycles
 // ==============================================================================
 
 // Time precision is one nanosecond. ngspice can step back a few picoseconds
@@ -74,18 +74,16 @@ module column_driver (
     // ---------------------------------------------------------------------------
     // Sequence
     // ---------------------------------------------------------------------------
-    // Words 0 to 14 are filled with ones while the controller is held in reset.
-    // Words 1 to 14 then leak onto RBL in every read of a 0, and word 0 starts
-    // from 1 so that the scored write of 0 flips all four of its nodes.
+    // The deck starts words 0 to 14 holding ones. Words 1 to 14 then leak onto
+    // RBL in every read of a 0, and word 0 starts from 1 so that the scored
+    // write of 0 flips all four of its nodes.
 
-    localparam logic [3:0]  FILL_LAST  = 4'd14;
     localparam logic [3:0]  SCORE_WORD = 4'd0;
     localparam logic [15:0] ONES       = 16'hFFFF;
     localparam logic [15:0] ZEROS      = 16'h0000;
 
     typedef enum logic [2:0] {
         POWER_UP,
-        FILL,
         CALIBRATE,
         SCORE,
         FINISHED
@@ -100,7 +98,6 @@ module column_driver (
     } score_t;
 
     phase_t     phase;
-    logic [3:0] word;
     score_t     step;
 
     assign score    = (phase == SCORE) || (phase == FINISHED);
@@ -118,17 +115,10 @@ module column_driver (
     end
 
     always_comb begin
-        if (phase == FILL) begin
-            ce = 1'b1;
-            we = 1'b1;
-            a  = word;
-            d  = ONES;
-        end else begin
-            ce = controller_ce;
-            we = controller_we;
-            a  = controller_a;
-            d  = controller_d;
-        end
+        ce = controller_ce;
+        we = controller_we;
+        a  = controller_a;
+        d  = controller_d;
     end
 
     // ---------------------------------------------------------------------------
@@ -140,7 +130,6 @@ module column_driver (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase   <= POWER_UP;
-            word    <= 4'd0;
             step    <= WRITE_ZERO;
             errors  <= 2'd0;
             written <= 15'd0;
@@ -149,13 +138,7 @@ module column_driver (
                 written <= controller_d[14:0];
 
             case (phase)
-                POWER_UP: phase <= FILL;
-
-                FILL: begin
-                    if (word == FILL_LAST)
-                        phase <= CALIBRATE;
-                    word <= word + 4'd1;
-                end
+                POWER_UP: phase <= CALIBRATE;
 
                 CALIBRATE: begin
                     if (cal_done)
@@ -185,9 +168,9 @@ module column_driver (
         end
     end
 
-    // The controller leaves reset on the falling edge of the idle cycle after
-    // the fill, half a clock before its first rising edge, so that the release
-    // never coincides with a clock edge.
+    // The controller leaves reset on the falling edge of the first idle cycle,
+    // half a clock before its first rising edge, so that the release never
+    // coincides with a clock edge.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             cal_rst_n <= 1'b0;

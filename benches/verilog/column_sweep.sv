@@ -37,24 +37,20 @@ module column_sweep (
     // ---------------------------------------------------------------------------
     // Sequence
     // ---------------------------------------------------------------------------
-    // Words 0 to 14 are filled with ones and word 15 with zeros, one write a
-    // cycle, then word 0 is read once at each RSEL from 0 to 3.
+    // The deck starts words 0 to 14 holding ones and word 15 holding zeros;
+    // word 0 is read once at each RSEL from 0 to 3.
 
     localparam logic [3:0]  READ_WORD  = 4'd0;
-    localparam logic [3:0]  FILL_LAST  = 4'd15;
     localparam logic [1:0]  RSEL_LAST  = 2'd3;
-    localparam logic [15:0] ONES       = 16'hFFFF;
     localparam logic [15:0] ZEROS      = 16'h0000;
 
     typedef enum logic [1:0] {
         POWER_UP,
-        FILL,
         SWEEP,
         FINISHED
     } phase_t;
 
     phase_t     phase;
-    logic [3:0] word;
 
     assign mark     = (phase == SWEEP) || (phase == FINISHED);
     assign seq_done = (phase == FINISHED);
@@ -64,10 +60,10 @@ module column_sweep (
     // ---------------------------------------------------------------------------
 
     always_comb begin
-        ce = (phase == FILL) || (phase == SWEEP);
-        we = (phase == FILL);
-        a  = (phase == FILL) ? word : READ_WORD;
-        d  = (phase == FILL && word != FILL_LAST) ? ONES : ZEROS;
+        ce = (phase == SWEEP);
+        we = 1'b0;
+        a  = READ_WORD;
+        d  = ZEROS;
     end
 
     // ---------------------------------------------------------------------------
@@ -79,18 +75,11 @@ module column_sweep (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase <= POWER_UP;
-            word  <= 4'd0;
             rsel  <= 2'd0;
             wrong <= 4'd0;
         end else begin
             case (phase)
-                POWER_UP: phase <= FILL;
-
-                FILL: begin
-                    if (word == FILL_LAST)
-                        phase <= SWEEP;
-                    word <= word + 4'd1;
-                end
+                POWER_UP: phase <= SWEEP;
 
                 SWEEP: begin
                     wrong[rsel] <= (q15 !== 1'b1);

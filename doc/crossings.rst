@@ -1,0 +1,283 @@
+==================
+Corner crossings
+==================
+
+The macro is specified for a core supply of 0.54 to 0.66 V, a 1.8 V supply
+of 1.62 to 1.98 V and 0 to 70 C, and each of the five corners in the
+architecture (section 6, Corners) fixes one combination of these with one
+process and one passive corner. Before the corners are closed, the shortest
+testbench of every block is also run once at five crossings of those ranges,
+where one setting of a corner is moved to the other end of its range. These
+runs are outside CI and are recorded here.
+
+Every figure in this document is from the schematic, simulated in ngspice
+with the kit's continuous models. No layout is extracted in these runs, and no
+mismatch is sampled.
+
+1. Crossings
+============
+
+The five crossings are listed in the table below. In the kit's models the
+``fs`` section gives slow NMOS with fast, leaky PMOS.
+
+==================  =======  =======  =========  ========  =======  ==============================
+Crossing            Process  VDD (V)  VDD18 (V)  Temp (C)  R and C  Moved from
+==================  =======  =======  =========  ========  =======  ==============================
+slow_high_vdd18     ss       0.54     1.98       0         high     slow, VDD18 raised from 1.62 V
+weak_nmos_cold      fs       0.54     1.98       0         low      weak_nmos, cooled from 70 C
+fast_low_vdd        ff       0.54     1.98       70        low      fast, VDD lowered from 0.66 V
+slow_low_passives   ss       0.54     1.62       0         low      slow, R and C from high
+fast_high_passives  ff       0.66     1.98       70        high     fast, R and C from low
+==================  =======  =======  =========  ========  =======  ==============================
+
+weak_nmos_cold gives the worst ratio of PMOS to NMOS strength, which is the
+hard case for the up-shifter and for the write. The crossings are the
+``[[corner]]`` entries of ``benches/crossings.toml``.
+
+2. Testbenches and rows
+=======================
+
+Each testbench, the blocks that it covers and the rows that judge it are
+given in the next table. The rows and their limits are those of the main
+sign-off configuration, copied unchanged into ``benches/crossings.toml``,
+which includes nothing locked. The sampled offset row of the sense amplifier
+is left out, because it is defined at typical and slow over 20 mismatch
+samples and these runs take none. The other figures that a testbench prints
+are given in section 4 as not judged.
+
+=========  =======================================  ====================  =============  ======================
+Testbench  Blocks covered                           Row                   Figure         Limit
+=========  =======================================  ====================  =============  ======================
+sense_amp  sense_amp, up_shifter, precharge         sense_resolution      resolution_ns  at most 50 ns
+                                                    sense_decision        wrong          at most 0
+sense_xor  sense_xor, replica, phase_control        xor_trip_to_se        trip_to_se_ns  at most 50 ns
+           dummy wordlines                          calibration_drift     drift_ratio    at least 0.75
+boost      boost, wwl_driver, write_driver,         boost_droop           droop_pct      at most 10 % of VDD
+           row_decoder write path, dice_cell write
+column_k   critical column read path, k = 1 to 4    replica_swing_k3      swing_mv_k3    at least 65 mV
+                                                    replica_swing_growth  swing_growth   at least 1.15
+seu        dice_cell under strikes                  upset                 flips          at most 0
+standby    array leakage                            standby_corners       array_ua       at most 1 uA (stretch)
+=========  =======================================  ====================  =============  ======================
+
+The macro, column and cross_cal testbenches are too long for this record
+and are not run at the crossings, so the whole macro, the calibrated column
+and the calibration cross-check have no figures here. The up-shifter is
+checked at Q by the seu testbench (every read) and the column_k testbench
+(reads of 1 at each k).
+
+3. Runs
+=======
+
+All thirty runs are made with one command, outside CI::
+
+   make -j4 -k crossings
+
+Each run is ``signoff sim benches/crossings.toml BENCH --corner CROSSING
+--samples 0`` on one core, and the run of a testbench at a crossing is kept
+in ``build/crossings_BENCH_CROSSING`` (for example
+``build/crossings_seu_weak_nmos_cold``) with its deck, its ngspice log and
+``spec/table.md``. A run fails when a row that gates is missed or when the
+run cannot complete, so the target fails while case 1 or 2 of section 5
+stands. The ``-k`` flag lets the remaining runs finish after one fails. The
+stretch row is printed and gates nothing, so case 3 does not fail a run.
+The comparison runs at the main corners and the DC decks named in section 5
+are not part of the target.
+
+The wall times of the runs, in seconds, are given below. Four runs shared the
+eight cores with other jobs, so these are upper bounds. The whole target
+took 24 minutes.
+
+=========  ===============  ==============  ============  =================  ==================
+Testbench  slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_passives  fast_high_passives
+=========  ===============  ==============  ============  =================  ==================
+seu        520              507             483           525                471
+column_k   383              368             377           427                440
+standby    102              91              106           86                 123
+boost      40               50              44            43                 40
+sense_amp  17               24              15            16                 14
+sense_xor  13               12              13            15                 12
+=========  ===============  ==============  ============  =================  ==================
+
+No run was voided. The logs hold no ngspice error other than the sense
+amplifier's ``t_out`` and ``t_outb`` measures, which are expected to fail on
+the losing side. The column_k and seu logs warn that ``up_shifter`` is
+defined more than once, because the leaf netlist is repeated under each
+parent that uses it. The copies are identical.
+
+4. Results
+==========
+
+Every figure that a testbench echoes is given below, and the measures that
+lead to them are in each run's log. A figure judged by a row carries "met"
+or "missed" against the main configuration's limit.
+
+4.1 sense_amp
+-------------
+
+The sense amplifier resolves 20 mV either way at every crossing, as the next
+table shows. The offset is a single run without mismatch, so it is the
+systematic part only.
+
+=============  ==========  ===============  ==============  ============  =================  ==================
+Figure         Limit       slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_passives  fast_high_passives
+=============  ==========  ===============  ==============  ============  =================  ==================
+resolution_ns  at most 50  38.81 met        27.15 met       4.856 met     41.29 met          2.062 met
+wrong          at most 0   0 met            0 met           0 met         0 met              0 met
+offset_mv      not judged  -0.12            -1.99           3.87          -0.12              8.32
+=============  ==========  ===============  ==============  ============  =================  ==================
+
+4.2 sense_xor
+-------------
+
+The replica XOR figures are given in the next table. The four drops named
+``cold``, ``hot``, ``low`` and ``high`` are taken at 0 C and 70 C, 0.54 V and
+0.66 V, in the crossing's own process.
+
+=================  =============  ===============  ==============  ============  =================  ==================
+Figure             Limit          slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_passives  fast_high_passives
+=================  =============  ===============  ==============  ============  =================  ==================
+trip_to_se_ns      at most 50     32.06 met        26.38 met       4.086 met     32.06 met          1.653 met
+drift_ratio        at least 0.75  0.617 missed     0.430 missed    0.535 missed  0.617 missed       0.535 missed
+drop_mv            not judged     446.2            162.6           304.5         446.2              527.8
+clk_to_trip_ns     not judged     120.8            63.36           10.61         120.5              5.211
+drop_mv_cold_low   not judged     446.2            162.6           334.7         446.2              334.7
+drop_mv_cold_high  not judged     637.0            362.2           569.1         637.2              569.1
+drop_mv_hot_low    not judged     393.3            155.8           304.5         393.3              304.5
+drop_mv_hot_high   not judged     594.4            342.6           527.8         595.3              527.8
+=================  =============  ===============  ==============  ============  =================  ==================
+
+4.3 boost
+---------
+
+The bootstrap and write figures are given in the next table. At both ss
+crossings VBST is still climbing when the last node flips (0.78 V against a
+peak of 0.95 V) and is highest at the end of the access phase, so the droop
+reads close to zero.
+
+===========  ==========  ===============  ==============  ============  =================  ==================
+Figure       Limit       slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_passives  fast_high_passives
+===========  ==========  ===============  ==============  ============  =================  ==================
+droop_pct    at most 10  0.0004 met       1.713 met       1.131 met     0.0006 met         0.657 met
+write_ns     not judged  255.7            160.0           29.48         245.0              16.04
+boost_ratio  not judged  1.776            1.785           1.712         1.751              1.767
+vbst_peak_v  not judged  0.959            0.964           0.925         0.946              1.166
+vbst_flip_v  not judged  0.778            0.961           0.767         0.787              1.084
+===========  ==========  ===============  ==============  ============  =================  ==================
+
+4.4 column_k
+------------
+
+The critical column's read path with one to four active dummies gives the
+figures in the next table. Every read of 1 at Q15 returned 1.
+
+====================  =============  ===============  ==============  ============  =================  ==================
+Figure                Limit          slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_passives  fast_high_passives
+====================  =============  ===============  ==============  ============  =================  ==================
+swing_mv_k3           at least 65    339.8 met        152.4 met       321.9 met     339.9 met          571.1 met
+swing_growth          at least 1.15  1.213 met        1.241 met       1.159 met     1.213 met          1.096 missed
+swing_mv_k1           not judged     539.0            361.6           529.3         539.0              657.7
+swing_mv_k2           not judged     449.9            208.0           404.8         449.9              629.3
+swing_mv_k4           not judged     280.1            122.8           277.7         280.2              520.9
+se_ns_k1              not judged     320.5            195.6           24.85         320.3              9.76
+se_ns_k2              not judged     195.5            116.6           16.82         195.4              7.21
+se_ns_k3              not judged     151.2            88.43           13.97         151.2              6.27
+se_ns_k4              not judged     128.6            73.63           12.45         128.5              5.75
+wrong_k1 to wrong_k4  not judged     0                0               0             0                  0
+wrong_reads           not judged     0                0               0             0                  0
+====================  =============  ===============  ==============  ============  =================  ==================
+
+4.5 seu
+-------
+
+The DICE cell under single-node strikes gives the figures in the next table.
+bench_errors is zero at every crossing, so each strike found the cell in the
+state written and every unstruck read was right.
+
+============  ==========  ===============  ==============  ============  =================  ==================
+Figure        Limit       slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_passives  fast_high_passives
+============  ==========  ===============  ==============  ============  =================  ==================
+flips         at most 0   0 met            0 met           0 met         0 met              0 met
+bench_errors  not judged  0                0               0             0                  0
+read_errors   not judged  0                0               0             0                  0
+rwl_ns        not judged  11.44            2.294           2.083         11.58              1.804
+se_ns         not judged  152.3            89.23           14.44         152.4              7.175
+============  ==========  ===============  ==============  ============  =================  ==================
+
+4.6 standby
+-----------
+
+The array's idle leakage from the core supply is given in the next table.
+
+========  =========  ===============  ==============  ============  =================  ==================
+Figure    Limit      slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_passives  fast_high_passives
+========  =========  ===============  ==============  ============  =================  ==================
+array_ua  at most 1  0.0062 met       19.21 missed    60.74 missed  0.0062 met         69.57 missed
+========  =========  ===============  ==============  ============  =================  ==================
+
+5. Cases that fail
+==================
+
+Three rows are missed at the crossings:
+
+1. calibration_drift is missed at every crossing, with drift_ratio 0.617 at
+   slow_high_vdd18 and slow_low_passives, 0.430 at weak_nmos_cold and 0.535
+   at fast_low_vdd and fast_high_passives, against at least 0.75. The
+   testbench takes both ends of the temperature and supply range itself, and
+   the replica line carries no kit passive, so the figure depends on the
+   process alone (within 0.001 between the two ss crossings). The slow, fast
+   and weak_nmos corners of the main configuration give the same three
+   values (runs
+   ``build/crossings_check_sense_xor_slow``, ``_fast`` and ``_weak_nmos``),
+   so the row is missed at the slow corner too, and the crossings add no
+   case of their own. The RRBL drop at the trip grows by 187 to 234 mV when
+   VDD rises from 0.54 to 0.66 V, where a drop in proportion to VDD would
+   grow by 22%. The RRBL level at which X1 crosses mid-rail was taken from a
+   DC sweep of the first XOR stage with RRBLB at VDD (decks in
+   ``build/crossings_probe``) and compared with the level at the trip in the
+   runs, as the table below shows in mV.
+
+   =======  =======  ===========  ===============  ============  ================
+   Process  VDD (V)  Static, 0 C  In the run, 0 C  Static, 70 C  In the run, 70 C
+   =======  =======  ===========  ===============  ============  ================
+   ss       0.54     315          94               327           147
+            0.66     368          23               377           66
+   fs       0.54     433          377              435           384
+            0.66     477          298              474           317
+   ff       0.54     373          205              375           236
+            0.66     417          91               413           132
+   =======  =======  ===========  ===============  ============  ================
+
+   The static switching level rises by 39 to 53 mV with the supply, so even
+   a static trip would give a ratio of only 0.56 (fs), 0.67 (ff) and 0.73
+   (ss). In the runs RRBL falls a further 51 to 345 mV while X1 is charged
+   through its two-high PMOS stack, and this lag is larger at 0.66 V in every
+   case. The reading is that the dummies' current rises more steeply with the
+   supply near threshold than the stage's delay falls. At fs the static level
+   also lies close to VDD, so the drop at 0.54 V is only 156 to 163 mV. The
+   supply shift was first recorded in Design failures met (section 6, Sense
+   enable trip moved with temperature and supply).
+
+2. replica_swing_growth is missed at fast_high_passives, with swing_growth
+   1.096 against at least 1.15. The fast corner of the main configuration
+   gives 1.098 with the same swings to within 1 mV (run
+   ``build/crossings_check_column_k_fast``). The only kit passive on the read
+   path is the MIM capacitor of REFL, which does not load RBL, so the
+   passives are not the cause. At ff, 0.66 V and 70 C, SE rises 5.75 ns
+   after the falling clock edge with four dummies, when RBL has already
+   fallen to 139 mV, and at 6.27 ns with three, when it is at 89 mV. RBL is
+   then 79% and 87% discharged and the two-device read stack is out of
+   saturation, so one step of k adds only about 10% of swing. The XOR trips
+   late at this process and supply for the reason given in case 1 (RRBL at
+   132 mV at the trip in the sense_xor testbench at 0.66 V and 70 C).
+   fast_low_vdd meets the row with 1.159, which leaves under 1% of margin.
+
+3. standby_corners, a stretch row, is missed at weak_nmos_cold (19.2 uA),
+   fast_low_vdd (60.7 uA) and fast_high_passives (69.6 uA), against 1 uA. The
+   architecture (section 5, Budgets) puts the off LVT PMOS of the 288 cells
+   alone at about 25 uA at the fast corner, so the stretch limit is out of
+   reach with these devices. The row gates nothing.
+
+Every other row is met at every crossing. The narrowest margins are
+sense_resolution at slow_low_passives (41.3 ns against 50 ns) and
+xor_trip_to_se at both ss crossings (32.1 ns against 50 ns).
