@@ -1,0 +1,94 @@
+=================================
+Integration step of the benches
+=================================
+
+Every transient in the project names its largest step and runs with gear
+integration (``method=gear``, ``reltol=2e-3``, KLU). Each step was chosen by
+running the bench at typical (tt, 0.6 V, 27 C) at that step and again at a
+quarter of it: the step is kept only if the quarter moves no error count and
+no time by more than 2%. The figures below are from the schematic, simulated
+through ``signoff sim`` with ``--samples 0`` in a copy of the project tree at
+the commit named beside each table. CPU times are single-thread times on a
+shared machine with up to 14 runs on 8 cores, so they are longer than on a
+quiet one.
+
+1. Why the step is fixed
+========================
+
+With no largest step, ngspice stepped by up to the print step (20 ns in the
+column and seu benches, 100 ns in the macro bench) with the trapezoidal rule.
+In the seu bench at typical the cell written with 1 then lost it inside one
+14 ns step when WBL returned to 0 while its write wordline was at 0 V. The
+same deck with a 1 ns step held it. Gear integration is used everywhere
+because it damps that kind of numerical kick at a given step.
+
+2. Chosen steps
+===============
+
+The next table gives the step of each bench and the two runs that chose it.
+Commit a8888d3 holds the macro, seu and block benches as run; commit aa226a5
+the column benches, which start from preset cell data.
+
+=============  ========  =========  =====================================  ==========================================
+Testbench      Step      Quarter    Figures at the step                    Figures at the quarter
+=============  ========  =========  =====================================  ==========================================
+macro          20 ns     5 ns       errors 0, cal_clocks 9,                errors 0, cal_clocks 9,
+                                    core_ua 2.5285, wwl_fall_ns 14.97,     core_ua 2.5289, wwl_fall_ns 14.97,
+                                    wbl_change_ns 64.7                     wbl_change_ns 64.7
+column         8 ns      2 ns       errors 0, k_final 3, write_ns 36.91,   errors 0, k_final 3, write_ns 36.92,
+                                    access_ns 32.50, ref_gap_mv 48.09      access_ns 32.51, ref_gap_mv 48.16
+column_k       8 ns      2 ns       wrong_reads 0, se_ns_k3 19.015,        wrong_reads 0, se_ns_k3 19.038,
+                                    swing_mv_k3 438.06,                    swing_mv_k3 438.88,
+                                    swing_growth 1.1639                    swing_growth 1.1661
+seu            8 ns      2 ns       flips 0, read_errors 0,                flips 0, read_errors 0,
+                                    bench_errors 0, se_ns 20.15            bench_errors 0, se_ns 19.92
+sense_amp      0.25 ns   0.0625 ns  wrong 0, resolution_ns 5.615,          wrong 0, resolution_ns 5.598,
+                                    offset_mv -1.52                        offset_mv -0.35
+sense_xor      0.5 ns    0.125 ns   trip_to_se_ns 4.756, drop_mv 480.96,   trip_to_se_ns 4.764, drop_mv 481.48,
+                                    drift_ratio 0.5657                     drift_ratio 0.5640
+boost          0.5 ns    0.125 ns   write_ns 37.31, vbst_peak 1.0440 V,    write_ns 37.51, vbst_peak 1.0437 V,
+                                    droop_pct 0.0030                       droop_pct 0.0012
+standby        50 ns     12.5 ns    array_ua 0.8995                        array_ua 0.8995
+=============  ========  =========  =====================================  ==========================================
+
+The sense amplifier's offset at typical moved by 1.2 mV between the two
+steps. It is the input at which the decision turns, found by bisection in
+0.23 mV steps, and is neither a count nor a time; the move is a fifth of the
+6.4 mV sigma of the sampled offset.
+
+The cross_cal bench runs the column and column_k decks and takes their steps.
+
+3. Steps that were not kept
+===========================
+
+The boost bench was first given a 2 ns step. Against 0.5 ns it showed a
+VBST peak of 1.0507 V instead of 1.0440 V and a droop of 1.15% instead of
+0.003% of VDD, so the peak at 2 ns was an overshoot of the integrator and the
+step went to 0.5 ns.
+
+The column bench was also run at 2 ns against 0.5 ns before the preset data
+replaced the fill cycles (write_ns 36.94 and 36.68, access_ns 32.54 and
+32.40). The seu bench at 0.5 ns did not finish inside 30 minutes.
+
+4. Run times
+============
+
+The CPU times of the runs above are given in the next table.
+
+=============  ===============  ===================
+Testbench      CPU at the step  CPU at the quarter
+=============  ===============  ===================
+macro          2737 s           3262 s
+column         177 s            258 s
+column_k       50 s             75 s
+seu            247 s            495 s
+sense_amp      20 s             58 s
+sense_xor      20 s             67 s
+boost          136 s            464 s
+standby        103 s            113 s
+=============  ===============  ===================
+
+A profile of a column_k run at 8 ns, made before the preset data replaced
+the fill cycles, spent 70 s expanding the kit's subcircuits and parameters
+before the analysis, and 197 of the 252 s of analysis loading the device
+models; the step itself sets a minor part of the time.
