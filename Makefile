@@ -8,9 +8,9 @@ PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
 CONFIG      := signoff/indigo_latch.toml
 
-.PHONY: all netlists check-netlists macro test signoff crossings clean venv
+.PHONY: all netlists check-netlists macro test signoff crossings clean venv layout layout-png
 
-all: netlists xschem cosim cosim-column
+all: netlists xschem cosim cosim-column layout
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -29,6 +29,7 @@ include mk/xschem.mk
 include mk/controller.mk
 include mk/column.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 # ------------------------------------------------------------------------------
 # Netlists above the leaf cells

@@ -50,7 +50,7 @@ XWWL12 sel12    wwl12 vbst vdd vdd18 0 wwl_driver
 XWWL13 sel13    wwl13 vbst vdd vdd18 0 wwl_driver
 XWWL14 sel14    wwl14 vbst vdd vdd18 0 wwl_driver
 XWWL15 sel15    wwl15 vbst vdd vdd18 0 wwl_driver
-CW_WWL0 wwl0 0 18f
+CW_WWL0 wwl0 0 62f
 
 * ------------------------------------------------------------------------------
 * One row of cells

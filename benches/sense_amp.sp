@@ -27,8 +27,8 @@ XPR pch_n rbl  vin  precharge
 XPF pch_n refl vref precharge
 XCR rbl  0 sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8
 XCF refl 0 sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8
-CW_RBL  rbl  0 14f
-CW_REFL refl 0 14f
+CW_RBL  rbl  0 20f
+CW_REFL refl 0 20f
 
 XSX rrbl vdd pch_n sen vdd 0 sense_xor
 XL1  vdd vref sen l1  lb1  vdd 0 sense_amp
@@ -46,7 +46,7 @@ XL12 vdd vref sen l12 lb12 vdd 0 sense_amp
 XL13 vdd vref sen l13 lb13 vdd 0 sense_amp
 XL14 vdd vref sen l14 lb14 vdd 0 sense_amp
 XL15 vdd vref sen l15 lb15 vdd 0 sense_amp
-CW_SEN sen 0 22f
+CW_SEN sen 0 62f
 
 XSA rbl refl sen out outb vdd 0 sense_amp
 XUS out outb q vdd vdd18 0 up_shifter
@@ -55,7 +55,9 @@ CQ q 0 10f
 * ------------------------------------------------------------------------------
 * Runs and figures
 * ------------------------------------------------------------------------------
-* resolution_ns runs from SE to the first output at mid-rail, the worse of
+* xor_trip_to_se_ns runs from the XOR's first node at mid-rail to SE, in the
+* last of the two runs. resolution_ns runs from SE to the first output at
+* mid-rail, the worse of
 * RBL 20 mV under and 20 mV over REFL; wrong counts the two decisions that
 * came out the other way or not at all. offset_mv is the RBL step over REFL
 * at which the decision turns, by bisection over +-60 mV with the sample's
@@ -66,7 +68,7 @@ CQ q 0 10f
 
 .control
 set num_threads=1
-save xsa.se out outb
+save xsa.se out outb xsx.x1
 let tstop = 200e-9
 let resolution = vector(2)
 let wrong = 0
@@ -96,6 +98,9 @@ foreach step -0.02 0.02
   let index = index + 1
 end
 let resolution_ns = maximum(resolution)
+meas tran t_x1 when v(xsx.x1)=$&half rise=1
+let xor_trip_to_se_ns = (t_se - t_x1)*1e9
+echo "xor_trip_to_se_ns = $&xor_trip_to_se_ns"
 echo "resolution_ns = $&resolution_ns"
 echo "wrong = $&wrong"
 

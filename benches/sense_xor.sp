@@ -23,7 +23,7 @@ XPH clk vdd 0 0 vdd pch_n readb wwinb wren boost swn open dwl0 dwl1 dwl2 dwl3
 
 .include netlists/replica.spice
 XREP dwl0 dwl1 dwl2 dwl3 pch_n sen vdd 0 replica
-CW_SEN sen 0 22f
+CW_SEN sen 0 62f
 
 XSA0  vdd ref sen o0  ob0  vdd 0 sense_amp
 XSA1  vdd ref sen o1  ob1  vdd 0 sense_amp

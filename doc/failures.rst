@@ -83,7 +83,7 @@ Fix
    driver was widened to 4 um and the sense amplifier tail set to 4 um.
 
 5. DICE cell powered up into a fourth stable state at fast
-=========================================================
+==========================================================
 
 Case
    With 0.84 um storage NMOS, every cell that powered up at fast (ff, 0.66 V,
@@ -271,3 +271,41 @@ Cause
 Fix
    The inverter is 1.5 um over 0.84 um; SE sits at 40 mV in the precharge
    phase at weak_nmos.
+
+15. RBL swing that does not grow with one calibration step
+==========================================================
+
+Case
+   The RBL swing at SE should grow by at least 15% when the replica goes from
+   four active dummies to three. In the column_k bench it grew by 0% at
+   weak_pmos and by 10 to 12% at fast, while slow, typical and weak_nmos gave
+   16 to 24% (schematic, then the extracted read path).
+
+Cause
+   At weak_pmos (sf, 0 C) the first XOR stage charges its node through a
+   two-high PMOS stack that conducts only once RRBL is near ground, and RBL,
+   discharged by strong NMOS, is already at 0 V when the trip comes. At fast
+   RBL falls about 100 mV/ns and the read stack leaves saturation before SE,
+   so the swing gained after the trip is as large as the swing at the trip.
+
+Attempts
+   Three XOR and SE-inverter sizings were run at every corner in the column_k
+   bench (schematic):
+
+   ==================================================  =========  ====
+   XOR stack, XOR NMOS, SEN pull-down, SE inverter     weak_pmos  fast
+   ==================================================  =========  ====
+   3 um, 14 um, 10 um, 1.5/0.84 um (the design)        1.00       1.12
+   4 um, 20 um, 10 um, 2/0.42 um, 20 fF more on RBL    1.16       1.18
+   4 um, 20 um, 12 um, 1.5/0.84 um, 40 fF more on RBL  1.05       1.14
+   ==================================================  =========  ====
+
+   The second was run while the critical-column netlist still loaded each
+   RWL with linear capacitors (entry 12), which delayed RBL against the
+   replica. It met both corners there, but its 0.42 um SE inverter NMOS is
+   open to the leakage of entry 14, so it was not kept. Extra
+   capacitance on RBL lowers the swing at weak_nmos, where calibration needs
+   it most.
+
+Fix
+   None yet. The row stays listed as unmet with its best figures.

@@ -19,20 +19,21 @@ CHECK_WORD = 15
 # ------------------------------------------------------------------------------
 # Estimated wire loads (F)
 # ------------------------------------------------------------------------------
-# Cell pitch is taken as 5 um across and 4 um down, with 0.2 fF/um of metal
-# including coupling. A column runs 16 cells plus periphery, a row 16 cells
-# plus the two replica columns.
+# Metal is taken at 0.2 fF/um including coupling. The column pitch is set by
+# the drawn read path, whose widest leaf (up_shifter) is 17.3 um, so a row of
+# 16 columns and the two replica columns runs about 310 um. A column runs 16
+# cells of 4 um and three 10.5 um periphery leaves, about 100 um.
 
 WIRE = {
-    "rbl":   "14f",    # 70 um of metal 2
-    "wbl":   "14f",
-    "rrbl":  "14f",
-    "rwl":   "18f",    # 90 um of metal 3
-    "wwl":   "18f",
-    "dwl":   "18f",
-    "sen":   "22f",    # across 16 columns and the replica
-    "pch":   "22f",
-    "wren":  "22f",
+    "rbl":   "20f",    # 100 um of metal 2
+    "wbl":   "20f",
+    "rrbl":  "20f",
+    "rwl":   "62f",    # 310 um of metal 3
+    "wwl":   "62f",
+    "dwl":   "62f",
+    "sen":   "62f",    # across 16 columns and the replica
+    "pch":   "62f",
+    "wren":  "62f",
     "vbst":  "50f",    # 16 driver n-wells and the boost strap
 }
 
