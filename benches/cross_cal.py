@@ -4,12 +4,15 @@
 # ==============================================================================
 """Calibration held across temperature and supply, at the signoff corner.
 
-The critical column is calibrated by the start-up controller at one end of
-the range (0.66 V and 70 C, or 0.54 V and 0 C), with the corner's process.
+The critical column is calibrated by the start-up controller at one corner
+of the temperature and supply range, with the corner's process, and read at
+the opposite one: 0.66 V and 70 C against 0.54 V and 0 C, and 0.66 V and 0 C
+against 0.54 V and 70 C.
 Word 0 of the column is a weak cell. It is written and read with both values
 at the end where calibration ran, then the k sweep reads its 1 at the other
-end, where the read at the k that calibration chose is scored. Both ways are
-run, and cross_errors counts every wrong read and every failed calibration. The weak cell is dice_cell with its read stack made of three
+end, where the read at the k that calibration chose is scored. Each pair is
+run both ways, and cross_errors counts every wrong read and every failed
+calibration. The weak cell is dice_cell with its read stack made of three
 devices (1, 0.7 and 0.7 um), which carry 0.52 to 0.58 of the nominal stack
 current at the five corners, in place of a cell 3 sigma weak.
 """
@@ -20,8 +23,18 @@ import re
 import subprocess
 import sys
 
-ENDS = {"hot_high": (70, 0.66), "cold_low": (0, 0.54)}
-WAYS = [("hot_high", "cold_low"), ("cold_low", "hot_high")]
+ENDS = {
+    "hot_high":  (70, 0.66),
+    "cold_low":  (0, 0.54),
+    "cold_high": (0, 0.66),
+    "hot_low":   (70, 0.54),
+}
+WAYS = [
+    ("hot_high", "cold_low"),
+    ("cold_low", "hot_high"),
+    ("cold_high", "hot_low"),
+    ("hot_low", "cold_high"),
+]
 OPTIONS = ".option method=gear klu reltol=2e-3"
 
 

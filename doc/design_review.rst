@@ -9,7 +9,12 @@ that is in the design and the bench run that covers it. Row R11 comes from a
 second review of the plan. Rows R12 to R21 come from a review of the first
 whole circuit, which reran its own benches with more nodes saved and a finer
 step; R18 to R21 come from a hand-calculation review of the revised read
-budget.
+budget. Rows R22 to R31 come from a review of the redesigned read path (the
+one-gate wordline, the shared SEN line, the integrating sense amplifier with
+its NOR latch, the check word and the drawn read path) that read only the
+specification and the changed plan and worked by hand calculation. Where a
+bench was then run to answer a row, the row names the run and its figure;
+the rest are open and stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +197,85 @@ budget.
        from k = 4 to k = 3 at every corner.
      - column_k at every corner (unmet at weak_pmos and fast, listed with
        its attempts).
+   * - R22
+     - At weak_nmos the off 4 um PMOS of each unselected read wordline gate
+       leaks more than its SB NMOS sinks, so unselected wordlines float up
+       and their read stacks pull down a line that should stay high.
+     - blocker (by hand)
+     - None needed. The SB NMOS is 2 um and holds the line in its linear
+       region; unselected RWL1 and RWL5 and an unselected dummy wordline
+       stayed at 23 mV through the access phase (column bench at
+       weak_nmos, schematic, nodes added to a copy of the deck).
+     - column bench at every corner (row column_corners).
+   * - R23
+     - The first XOR node rises only once RRBL is near ground, so SE comes
+       long after the replica crosses mid-rail and the swing per step of k
+       is small at weak_pmos.
+     - major
+     - Open. Trip to SE is 40 ns at slow (sense_amp bench, extracted, row
+       xor_trip_to_se at most 50 ns); the swing growth is unmet at weak_pmos
+       and fast.
+     - column_k at every corner (row replica_swing_growth, listed).
+   * - R24
+     - With a 50 mV gap, 3 sigma of offset and the weak cell leave no
+       margin at weak_nmos; the falling drain on the RBL side kicks about
+       10 mV onto the floating RBL, and an undecoupled VREF kicks harder.
+     - major
+     - Open. The offset is sampled with floating RBL and REFL precharged
+       through their own devices (sense_amp bench); kickback is not
+       measured on its own and the margin rule over 256 cells waits for
+       the model.
+     - sense_amp bench (row sense_offset, listed); cross_cal at every
+       corner (row calibration_held).
+   * - R25
+     - In reset the NOR latch outputs are held low by 1 um NMOS against a
+       leaking 2 um PMOS, so at weak_nmos they may sit at 0.3 to 0.4 V;
+       at weak_pmos an early recovery of DA may pulse OUTB high.
+     - major
+     - None needed for the first case: OUT and OUTB sat at 51 mV between
+       decisions (up_shifter bench at weak_nmos, extracted, nodes measured
+       in a copy of the deck). The second case is not tested under
+       mismatch; without mismatch Q holds at every corner.
+     - up_shifter bench (figure hold_mv) at every corner.
+   * - R26
+     - Calibrated at fs, 0 C and 0.66 V and read at 70 C and 0.54 V, the
+       weak cell keeps about 0.91 of its needed swing.
+     - major
+     - cross_cal now also calibrates at 0.66 V and 0 C and reads at 0.54 V
+       and 70 C, and the reverse. At weak_nmos that case read the weak cell
+       right with 66.7 mV of RBL swing at SE (schematic), 17 mV over the
+       VREF gap.
+     - cross_cal (row calibration_held) at every corner, four ways.
+   * - R27
+     - Dummy wordlines made from RSEL alone would fire on writes and idle
+       cycles.
+     - major (as written)
+     - None needed. Every dummy wordline select is qualified by READB in
+       phase_control.
+     - macro bench, which reads after writes and idle cycles.
+   * - R28
+     - The check word's own spread (four-high stack) lets 10 to 15% of
+       check cells read easier than a cell 3 sigma weak.
+     - minor
+     - Open. The model's margin over the 256 cells with the check word's
+       spread is not built yet.
+     - column_mismatch at slow (50 samples).
+   * - R29
+     - At weak_nmos the SE inverter's off PMOS lifts SE in precharge, and
+       the reset PMOS gated at VDD leak into DA and DB.
+     - minor
+     - SE sits at 62 mV in precharge at weak_nmos (sense_amp bench,
+       extracted); no wrong decision follows.
+     - sense_amp bench at every corner (row sense_decision).
+   * - R30
+     - The read path draws about 0.55 uA against its 0.40 uA share of the
+       current budget.
+     - note
+     - The whole macro draws 2.53 uA against 3 uA.
+     - macro bench at typical (row core_current).
+   * - R31
+     - CLK reaches the core NOR gates at VDD18.
+     - note
+     - Recorded: the gates are core-supply gates, and a 1.8 V gate keeps
+       their NMOS hard on in precharge.
+     - macro bench.

@@ -3,11 +3,13 @@ Design failures met
 =====================
 
 Each entry names the failing case, its cause and the fix that is in the
-design now. Every figure is from the schematic, simulated in ngspice with the
-kit's continuous models through `signoff sim` at the corner named. Entries 1,
+design now. Every figure is from the schematic unless the entry names the
+extracted read path, simulated in ngspice with the kit's continuous models
+through `signoff sim` at the corner named. Entries 1,
 4 and 5 were found with short block decks that are not kept in the project;
-entries 2 and 3 with the boost bench, entries 6 and 7 with the xor_trip and
-column benches, entry 8 with the macro bench.
+entries 2 and 3 with the boost bench, entries 6 and 7 with an XOR trip bench
+that the sense_xor bench has since replaced and with the column bench, entry
+8 with the macro bench.
 
 1. Up-shifter could not flip at slow
 ====================================
@@ -269,8 +271,8 @@ Cause
    sense amplifier drifted before the read.
 
 Fix
-   The inverter is 1.5 um over 0.84 um; SE sits at 40 mV in the precharge
-   phase at weak_nmos.
+   The inverter is 1.5 um over 0.84 um; SE sits at 62 mV in the precharge
+   phase at weak_nmos (sense_amp bench, extracted sense amplifier).
 
 15. RBL swing that does not grow with one calibration step
 ==========================================================

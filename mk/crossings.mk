@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CROSSINGS_CONFIG  := benches/crossings.toml
-CROSSINGS_BENCHES := seu column_k boost sense_xor sense_amp standby
+CROSSINGS_BENCHES := seu column_k boost sense_xor sense_amp standby up_shifter precharge
 CROSSINGS_CORNERS := slow_high_vdd18 weak_nmos_cold fast_low_vdd slow_low_passives \
                      fast_high_passives
 CROSSINGS_RUNS    := $(foreach bench,$(CROSSINGS_BENCHES), \
