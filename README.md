@@ -18,16 +18,34 @@ of implants and small satellites.
 ```
  1.8 V domain                 |  core VDD (0.54-0.66 V), VBST
                               |
- CLK CE WE A[3:0] D[15:0] ----+--> input_latch --> row_decoder --RWL[15:0]--> +----------------+
- RSEL[1:0]                    |   phase_control        | SEL            WWL   | array 16 x 16  |
-        ^                     |        |               v                --->  | dice_cell      |
- startup_controller           |        |         wwl_driver (gates at VDD18)  +----------------+
- (SystemVerilog)              |        +--> boost --VBST--^                          | RBL[15:0]
-        ^                     |        +--> write_driver --WBL/WBLB[15:0]-->         |
-        |                     |        +--> replica (RRBL, RRBLB) --> sense_xor --SE-+
-        |                     |                                                      v
+ CLK CE WE A[3:0] D[15:0] ----+--> input_latch --> row_decoder --RWL[15:0]--> +----------------------+
+ RSEL[1:0]                    |   phase_control        | SEL            WWL   | array 16 x 16        |
+        ^                     |        |               v                --->  | words 0-14 dice_cell |
+ startup_controller           |        |         wwl_driver (gates at VDD18)  | word 15 dice_check   |
+ (SystemVerilog)              |        +--> boost --VBST--^                   +----------------------+
+        ^                     |        +--> write_driver --WBL/WBLB[15:0]-->         | RBL[15:0]
+        |                     |        +--DWL[3:0]--> replica (RRBL, RRBLB)          |
+        |                     |                          |                           v
+        |                     |                      sense_xor --SEN--> SE inverter in each sense_amp
+        |                     |                                                      |
  Q[15:0] <-- up_shifter <-----+------------------- sense_amp (RBL vs VREF) <-- precharge
 ```
+
+Each read wordline and each dummy wordline is one NOR gate of its
+precomputed select and CLK, so replica and data rows start on the same edge.
+sense_xor pulls the shared SEN line low through NMOS, and every column makes
+its own SE with a small inverter. The sense amplifier is an integrating NMOS
+pair into a cross-coupled pair of NOR gates. Word 15, the check word of the
+calibration, is dice_check, whose four-device read stack carries less
+current than a data cell 3 sigma weak. The VREF gap is 50 mV below VDD in
+every bench.
+
+The read path of one column (precharge, sense_amp with a common-centroid
+input pair and dummies, sense_xor and up_shifter) is drawn in Magic by
+`layout/read_path.tcl` at the 17.3 um column pitch, and every sign-off bench
+simulates those four leaves as extracted netlists (capacitance only).
+
+![Drawn read path: precharge, sense_amp, sense_xor and up_shifter, made by make layout-png](doc/read_path_layout.png)
 
 ## 2. Results
 
@@ -86,8 +104,17 @@ Icarus) run with:
 make test
 ```
 
-`make signoff` runs every bench at every corner and judges each figure
-against the specification.
+Both commands build what they need first: the netlists, the xschem netlists,
+the controller's co-simulation images, the GDS of the drawn read path and the
+Python environment of the tests under `build/`. Other targets are listed
+below.
+
+| Target | What it does |
+|---|---|
+| `make signoff` | every bench at every corner, judged against the specification |
+| `make layout` | draws the four read-path leaves into `build/gds/` |
+| `make layout-png` | redraws `doc/read_path_layout.png` from that GDS |
+| `make -j4 -k crossings` | the block benches at the crossings of the ranges, outside CI |
 
 ## 4. Sign-off
 
@@ -103,12 +130,13 @@ are listed, each with its reason, in `signoff/pending`, which CI prints.
 | Folder | Contents |
 |---|---|
 | `cells/` | hand-written SPICE leaf cells |
-| `xschem/` | schematics of dice_cell, sense_amp, up_shifter and boost, netlisted by `make` into `build/xschem/` |
+| `xschem/` | schematics of dice_cell, up_shifter and boost, netlisted by `make` into `build/xschem/` |
 | `netlists/` | column, replica, array and top levels, written by `tools/gen_netlists.py` |
+| `layout/` | Magic script of the drawn read path and the script of its picture |
 | `rtl/` | start-up controller |
-| `benches/` | ngspice benches and their d_cosim drivers |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `benches/` | ngspice benches, their d_cosim drivers, the calibration cross-check and the crossings configuration |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/` | design review, design failures, convergence runs, crossings and the layout picture |
 | `tests/` | tests, planted faults and test inputs |
 
 ## 6. Run times
