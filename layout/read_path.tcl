@@ -509,82 +509,94 @@ proc sense_xor {} {
 # VDD18 has its own rail under the top edge, and the VDD rail along the top
 # edge only carries the core supply past the cell. Each limiter shares its
 # drain diffusion with the cross-coupled PMOS beside it, and the limiters'
-# gates reach VSS on one metal 1 line down the middle. Each pull-down sits
-# under its own node's metal 1 or metal 2 drop, to keep X and XB short.
+# gates reach VSS on one metal 1 line. The 12 um limiters fill the well's
+# width, so the well reaches lower here than in the other cells and the
+# output PMOS takes a third row under the cross-coupled pair. XB drops on
+# the right to MN1 and the output gates, X on metal 2 to MN2 further left.
 
 proc up_shifter {} {
-    global H RAIL NMOS_Y NWELL_Y
+    global H RAIL NMOS_Y
     begin_cell up_shifter
-    set width 17.3
-    set rail18 [expr {$H - 0.72}]
+    set width   17.3
+    set rail18  [expr {$H - 0.72}]
     set well_x1 1.3
     set well_x2 [expr {$width - 1.3}]
-    set x_ml 5.9
-    set x_mp [expr {$x_ml + 4.54}]
+    set well_y  5.3
+    set x_ml    7.79
+    set x_mp    [expr {$x_ml + 6.54}]
     set upper_y 8.39
     set lower_y 7.11
 
     # limiters and cross-coupled PMOS
-    device ML1 pfet_01v8 $x_ml $upper_y 0.42 8 1 top
-    device MP1 pfet_01v8 $x_mp $upper_y 0.42 0.5 1 top
-    device ML2 pfet_01v8 $x_ml $lower_y 0.42 8 1 top
-    device MP2 pfet_01v8 $x_mp $lower_y 0.42 0.5 1 top
-    set x [sd ML1 0]
-    rect m1 [expr {$x - 0.115}] [top ML1] [expr {$x + 0.115}] $rail18
-    vwire m1 $x [top ML2] [bottom ML1]
-    mcon $x_ml [pad_top ML1]
+    device ML2 pfet_01v8 $x_ml $upper_y 0.42 12 1 top
+    device MP2 pfet_01v8 $x_mp $upper_y 0.42 0.5 1 top
+    device ML1 pfet_01v8 $x_ml $lower_y 0.42 12 1 top
+    device MP1 pfet_01v8 $x_mp $lower_y 0.42 0.5 1 top
+    set x [sd ML2 0]
+    rect m1 [expr {$x - 0.115}] [top ML2] [expr {$x + 0.115}] $rail18
+    vwire m1 $x [top ML1] [bottom ML2]
     mcon $x_ml [pad_top ML2]
-    vwire m1 $x_ml [expr {$RAIL / 2.0}] [pad_top ML1]
+    mcon $x_ml [pad_top ML1]
+    vwire m1 $x_ml [expr {$RAIL / 2.0}] [pad_top ML2]
 
     # cross-coupled gates
-    set x_xb [sd MP1 1]
-    set x_x 11.3
-    hwire li [pad_top MP2] [gate MP2 0] $x_xb 0.17
-    mcon $x_xb [pad_top MP2]
-    vwire m1 $x_xb [pad_top MP2] [bottom MP1]
+    set x_x  [sd MP2 1]
+    set x_xb [expr {$x_x + 0.6}]
     hwire li [pad_top MP1] [gate MP1 0] $x_x 0.17
     mcon $x_x [pad_top MP1]
-    vwire m1 $x_x [expr {$NMOS_Y + 2.25}] [pad_top MP1]
-    hwire m1 $lower_y [sd MP2 1] $x_x 0.23
+    vwire m1 $x_x [pad_top MP1] [bottom MP2]
+    hwire li [pad_top MP2] [gate MP2 0] $x_xb 0.17
+    mcon $x_xb [pad_top MP2]
+
+    # The strip is wide enough that the XB via leaves no metal 1 notch.
+    hwire m1 $lower_y [sd MP1 1] $x_xb 0.36
+
+    # output inverter
+    set x_o 15.43
+    device MPO pfet_01v8 $x_o 6.1 1.0 0.15 1 both
+    device MNO nfet_01v8 $x_o 4.1 0.65 0.15 1 top
+    vwire m1 $x_xb [pad_top MP2] [pad_top MPO]
+    mcon $x_xb [pad_top MPO]
+    hwire li [pad_top MPO] $x_xb $x_o 0.17
+    vwire li $x_o [pad_top MNO] [pad_bottom MPO] 0.17
+    to_rail MNO 1 VSS
+    vwire m1 [sd MPO 0] [top MNO] [bottom MPO]
+
+    # MPO's VDD18 strap runs just outside the well, clear of XB.
+    set x_vdd18 [expr {$well_x2 + 0.1}]
+    hwire m1 [dev MPO y] [sd MPO 1] $x_vdd18 0.23
+    rect m1 [expr {$x_vdd18 - 0.115}] [dev MPO y] [expr {$x_vdd18 + 0.115}] $rail18
 
     # pull-downs
-    set x_n2 9.6
-    set x_n1 13.0
-    set node_y [expr {$NMOS_Y + 2.25}]
-    device MN2 nfet_01v8_lvt $x_n2 [expr {$NMOS_Y + 1.25}] 2.5 0.35 4 top
-    device MN1 nfet_01v8_lvt $x_n1 [expr {$NMOS_Y + 1.25}] 2.5 0.35 4 top
+    set x_n2   11.2
+    set x_n1   [expr {[sd MNO 1] - 1.28}]
+    set node_y [expr {$NMOS_Y + 0.75}]
+    set in_y   3.6
+    device MN2 nfet_01v8_lvt $x_n2 $node_y 1.5 0.35 4 top
+    device MN1 nfet_01v8_lvt $x_n1 $node_y 1.5 0.35 4 top
     foreach name {MN1 MN2} {
         foreach k {0 2 4} {to_rail $name $k VSS}
         gate_bar $name top 0 3
-        vwire li [gate $name 1] [pad_top $name] 4.6 0.17
-        mcon [gate $name 1] 4.6
+        vwire li [gate $name 1] [pad_top $name] $in_y 0.17
+        mcon [gate $name 1] $in_y
+        foreach k {1 3} {via1 [sd $name $k] $node_y}
     }
-    set x_bus [sd MN1 1]
-    via1 $x_xb 7.9
-    hwire m2 7.9 $x_xb $x_bus
-    vwire m2 $x_bus $node_y 7.9 0.26
-    hwire m2 $node_y [sd MN1 1] [sd MN1 3]
-    foreach k {1 3} {via1 [sd MN1 $k] $node_y}
-    hwire m2 $node_y [sd MN2 1] $x_x
-    foreach x [list [sd MN2 1] [sd MN2 3]] {via1 $x $node_y}
-    via1 $x_x $node_y
 
-    # output inverter
-    set x_o 15.4
-    device MPO pfet_01v8 $x_o 8.1 1.0 0.15 1 bottom
-    device MNO nfet_01v8 $x_o [expr {$NMOS_Y + 0.325}] 0.65 0.15 1 top
-    rect m1 [expr {[sd MPO 0] - 0.115}] [top MPO] [expr {[sd MPO 0] + 0.115}] $rail18
-    to_rail MNO 0 VSS
-    vwire li $x_o [pad_top MNO] [pad_bottom MPO] 0.17
-    vwire m1 [sd MPO 1] [top MNO] [bottom MPO]
-    set x_tap [expr {$x_o - 0.6}]
-    hwire li 4.5 $x_tap $x_o 0.17
-    li_to_m2 $x_tap 4.5
-    hwire m2 4.5 $x_bus $x_tap
+    # X and XB to the pull-downs
+    set x_drop_x  [sd MN2 3]
+    set x_drop_xb [sd MN1 3]
+    set x_track   [expr {($lower_y + $upper_y) / 2.0 + 0.15}]
+    via1 $x_x $x_track
+    hwire m2 $x_track $x_x $x_drop_x
+    vwire m2 $x_drop_x $node_y $x_track 0.26
+    hwire m2 $node_y [sd MN2 1] $x_drop_x
+    via1 $x_drop_xb $lower_y
+    vwire m2 $x_drop_xb $node_y $lower_y 0.26
+    hwire m2 $node_y [sd MN1 1] $x_drop_xb
 
     # rails, n-well and VDD18 tap
     vss_rail $width
-    rect nwell $well_x1 $NWELL_Y $well_x2 [expr {$rail18 + 0.12}]
+    rect nwell $well_x1 $well_y $well_x2 [expr {$rail18 + 0.12}]
     rect m1 0.5 [expr {$rail18 - $RAIL}] [expr {$width - 0.5}] $rail18
     set y [expr {$rail18 - $RAIL / 2.0}]
     rect nsd [expr {$well_x1 + 0.2}] [expr {$y - 0.16}] [expr {$well_x2 - 0.2}] [expr {$y + 0.16}]
@@ -593,9 +605,9 @@ proc up_shifter {} {
     rect mcon [expr {$well_x1 + 0.36}] [expr {$y - 0.085}] [expr {$well_x2 - 0.36}] [expr {$y + 0.085}]
     rect m1 0 [expr {$H - $RAIL}] $width $H
 
-    pin IN    m1 [gate MN1 1] 4.6
-    pin INB   m1 [gate MN2 1] 4.6
-    pin Q     m1 [sd MPO 1] 4.5
+    pin IN    m1 [gate MN1 1] $in_y
+    pin INB   m1 [gate MN2 1] $in_y
+    pin Q     m1 [sd MPO 0] 5.0
     pin VDD   m1 [expr {$width / 2.0}] [expr {$H - $RAIL / 2.0}]
     pin VDD18 m1 [expr {$width / 2.0}] $y
     pin VSS   m1 [expr {$width / 2.0}] [expr {$RAIL / 2.0}]

@@ -10,12 +10,17 @@ S {}
 E {}
 T {up_shifter} -760 -760 0 0 0.6 0.6 {}
 T {Core to 1.8 V level shifter that holds state} -760 -715 0 0 0.4 0.4 {}
-T {current limiters} -460 -600 0 0 0.4 0.4 {}
-T {An 8 um device with its gate at ground gives at most 2.3 uA at fs, 0 C,
-1.98 V, below what a 10 um pull-down sinks at 0.54 V there. Its gate
-does not switch, so its large gate area stays off the latch nodes.} -460 -560 0 0 0.3 0.3 {}
+T {current limiters} -460 -640 0 0 0.4 0.4 {}
+T {A 12 um device with its gate at ground gives at most 1.5 uA at fs, 0 C,
+1.98 V, below the 2.1 uA that a 6 um pull-down sinks at 0.54 V there.
+Its gate does not switch, so its large gate area stays off the latch
+nodes. Note that the drawn pull-down, four 1.5 um fingers, sinks only
+1.3 uA there, so the extracted flip at fs and 0 C is much slower.} -460 -600 0 0 0.3 0.3 {}
 T {cross-coupled pull-ups} -460 -230 0 0 0.4 0.4 {}
 T {pull-downs from core levels} -460 0 0 0 0.4 0.4 {}
+T {6 um keeps the load on the sense amplifier's outputs and on X and XB
+low. The limiters are 12 um long to hold the pull-down to limiter
+ratio of 10 um against 8 um, so the flip still wins at fs and 0 C.} -460 170 0 0 0.3 0.3 {}
 T {output buffer, Q follows IN} 520 -320 0 0 0.4 0.4 {}
 N -160 -440 -160 -410 {lab=VDD18}
 N -220 -380 -200 -380 {lab=VSS}
@@ -56,12 +61,12 @@ N 620 -100 620 -30 {lab=Q}
 N 620 -100 660 -100 {lab=Q}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -180 80 0 0 {name=MN1
 L=0.35
-W=10
+W=6
 nf=1
-ad=2.9
-as=2.9
-pd=20.58
-ps=20.58
+ad=1.74
+as=1.74
+pd=12.58
+ps=12.58
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 mult=1
@@ -69,19 +74,19 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 80 0 1 {name=MN2
 L=0.35
-W=10
+W=6
 nf=1
-ad=2.9
-as=2.9
-pd=20.58
-ps=20.58
+ad=1.74
+as=1.74
+pd=12.58
+ps=12.58
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -180 -380 0 0 {name=ML1
-L=8
+L=12
 W=0.42
 nf=1
 ad=0.1218
@@ -94,7 +99,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -380 0 1 {name=ML2
-L=8
+L=12
 W=0.42
 nf=1
 ad=0.1218
