@@ -24,10 +24,13 @@ Cause
    node and slowed the opposite edge to 90 ns.
 
 Fix
-   The current limit moved into a separate 8 um PMOS with its gate at ground,
-   in series with a short cross-coupled device, so the large gate does not
-   switch. Pull-downs went to 10 um. Both edges now take 1 to 17 ns at every
-   corner.
+   The current limit moved into a separate PMOS with its gate at ground, in
+   series with a short cross-coupled device, so the large gate does not
+   switch. The limiter is now 12 um long, and each pull-down is three 2.5 um
+   fingers (7.5 um). Narrower fingers lose over a third of their current at
+   fs and 0 C in the kit's models, and three keep the gate load on the sense
+   amplifier's outputs below that of the earlier 10 um. Both edges now take
+   1 to 40 ns over the five corners and at most 28 ns at weak_nmos and 0 C.
 
 2. Stacked NMOS gates lost against PMOS leakage at weak_nmos
 =============================================================

@@ -568,31 +568,30 @@ proc up_shifter {} {
     rect m1 [expr {$x_vdd18 - 0.115}] [dev MPO y] [expr {$x_vdd18 + 0.115}] $rail18
 
     # pull-downs
-    set x_n2   11.2
-    set x_n1   [expr {[sd MNO 1] - 1.28}]
-    set node_y [expr {$NMOS_Y + 0.75}]
-    set in_y   3.6
-    device MN2 nfet_01v8_lvt $x_n2 $node_y 1.5 0.35 4 top
-    device MN1 nfet_01v8_lvt $x_n1 $node_y 1.5 0.35 4 top
+    set x_n2   9.9
+    set x_n1   13.3
+    set node_y [expr {$NMOS_Y + 1.25}]
+    set in_y   4.6
+    device MN2 nfet_01v8_lvt $x_n2 $node_y 2.5 0.35 3 top
+    device MN1 nfet_01v8_lvt $x_n1 $node_y 2.5 0.35 3 top
     foreach name {MN1 MN2} {
-        foreach k {0 2 4} {to_rail $name $k VSS}
-        gate_bar $name top 0 3
+        foreach k {0 2} {to_rail $name $k VSS}
+        gate_bar $name top 0 2
         vwire li [gate $name 1] [pad_top $name] $in_y 0.17
         mcon [gate $name 1] $in_y
         foreach k {1 3} {via1 [sd $name $k] $node_y}
     }
 
     # X and XB to the pull-downs
-    set x_drop_x  [sd MN2 3]
-    set x_drop_xb [sd MN1 3]
-    set x_track   [expr {($lower_y + $upper_y) / 2.0 + 0.15}]
+    set x_drop_x [sd MN2 3]
+    set x_track  [expr {($lower_y + $upper_y) / 2.0 + 0.15}]
     via1 $x_x $x_track
     hwire m2 $x_track $x_x $x_drop_x
     vwire m2 $x_drop_x $node_y $x_track 0.26
     hwire m2 $node_y [sd MN2 1] $x_drop_x
-    via1 $x_drop_xb $lower_y
-    vwire m2 $x_drop_xb $node_y $lower_y 0.26
-    hwire m2 $node_y [sd MN1 1] $x_drop_xb
+    via1 $x_xb $lower_y
+    vwire m2 $x_xb $node_y $lower_y 0.26
+    hwire m2 $node_y [sd MN1 1] $x_xb
 
     # rails, n-well and VDD18 tap
     vss_rail $width
