@@ -314,3 +314,45 @@ Attempts
 
 Fix
    None yet. The row stays listed as unmet with its best figures.
+
+16. Up-shift delay at slow and weak_pmos
+========================================
+
+Case
+   The read budget gives the up-shifter 35 ns from the sense amplifier's
+   output at mid-VDD to Q at mid-VDD18. The first drawn up-shifter (10 um
+   pull-downs in four 2.5 um fingers, 8 um limiters) took 46 ns at slow and
+   97 ns at weak_pmos (up_shifter bench, extracted read path).
+
+Cause
+   Q falls only after X has been pulled down against its limiter, and the
+   pull-down's gate is the OUTB node of the sense amplifier's NOR latch,
+   which rises through two stacked PMOS and at weak_pmos (sf, 0 C) reaches
+   only 0.42 V some 40 ns after mid-VDD. The 10 um pull-downs loaded that
+   node with about 30 fF of gate.
+
+Attempts
+   Each sizing was run in the up_shifter bench. The first two were run on
+   the schematic, the third and fourth drawn and extracted; the fourth is
+   the design.
+
+   =====================================================  =====  =========  ===============
+   Change                                                 slow   weak_pmos  weak_nmos, 0 C
+   =====================================================  =====  =========  ===============
+   Output inverter NMOS 0.65 to 2 um (schematic)          33.7   56.5
+   Pull-downs 6 um, limiters 8 um (schematic)             26.9   34.2       58.6
+   Pull-downs four 1.5 um fingers, limiters 12 um         41.8   63.9       171.5
+   Pull-downs three 2.5 um fingers, limiters 12 um        42.8   75.0       35.5
+   =====================================================  =====  =========  ===============
+
+   The skewed output inverter changed nothing, since the time goes into
+   the fall of X. Smaller pull-downs against the same limiter lose the
+   fight at fs and 0 C, and 1.5 um fingers carry far less current there
+   than one 6 um device, which the schematic could not show until it drew
+   the fingers as separate devices.
+
+Fix
+   Three 2.5 um pull-down fingers against 12 um limiters keep the
+   strength ratio of the first design at weak_nmos and 0 C and cut the
+   load on the latch by a quarter. The row stays unmet at slow and
+   weak_pmos; the whole read still meets its 300 ns at slow.
