@@ -45,20 +45,22 @@ is left out, because it is defined at typical and slow over 20 mismatch
 samples and these runs take none. The other figures that a testbench prints
 are given in section 4 as not judged.
 
-=========  =======================================  ====================  =============  ======================
-Testbench  Blocks covered                           Row                   Figure         Limit
-=========  =======================================  ====================  =============  ======================
-sense_amp  sense_amp, up_shifter, precharge         sense_resolution      resolution_ns  at most 50 ns
-                                                    sense_decision        wrong          at most 0
-sense_xor  sense_xor, replica, phase_control        xor_trip_to_se        trip_to_se_ns  at most 50 ns
-           dummy wordlines                          calibration_drift     drift_ratio    at least 0.75
-boost      boost, wwl_driver, write_driver,         boost_droop           droop_pct      at most 10 % of VDD
-           row_decoder write path, dice_cell write
-column_k   critical column read path, k = 1 to 4    replica_swing_k3      swing_mv_k3    at least 65 mV
-                                                    replica_swing_growth  swing_growth   at least 1.15
-seu        dice_cell under strikes                  upset                 flips          at most 0
-standby    array leakage                            standby_corners       array_ua       at most 1 uA (stretch)
-=========  =======================================  ====================  =============  ======================
+==========  =======================================  ====================  =============  ======================
+Testbench   Blocks covered                           Row                   Figure         Limit
+==========  =======================================  ====================  =============  ======================
+sense_amp   sense_amp, up_shifter, precharge         sense_resolution      resolution_ns  at most 50 ns
+                                                     sense_decision        wrong          at most 0
+sense_xor   sense_xor, replica, phase_control        xor_trip_to_se        trip_to_se_ns  at most 50 ns
+            dummy wordlines                          calibration_drift     drift_ratio    at least 0.75
+boost       boost, wwl_driver, write_driver,         boost_droop           droop_pct      at most 10 % of VDD
+            row_decoder write path, dice_cell write
+column_k    critical column read path, k = 1 to 4    replica_swing_k3      swing_mv_k3    at least 65 mV
+                                                     replica_swing_growth  swing_growth   at least 1.15
+seu         dice_cell under strikes                  upset                 flips          at most 0
+standby     array leakage                            standby_corners       array_ua       at most 1 uA (stretch)
+up_shifter  up_shifter with its sense_amp driver     up_shift_delay        delay_ns       at most 35 ns
+precharge   precharge                                read_line_precharge   precharge_ns   at most 250 ns
+==========  =======================================  ====================  =============  ======================
 
 The macro, column and cross_cal testbenches are too long for this record
 and are not run at the crossings, so the whole macro, the calibrated column
@@ -69,7 +71,7 @@ checked at Q by the seu testbench (every read) and the column_k testbench
 3. Runs
 =======
 
-All thirty runs are made with one command, outside CI::
+All forty runs are made with one command, outside CI::
 
    make -j4 -k crossings
 
@@ -214,6 +216,28 @@ Figure    Limit      slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_pas
 ========  =========  ===============  ==============  ============  =================  ==================
 array_ua  at most 1  0.0062 met       19.21 missed    60.74 missed  0.0062 met         69.57 missed
 ========  =========  ===============  ==============  ============  =================  ==================
+
+4.7 up_shifter and precharge
+----------------------------
+
+The up-shifter and precharge testbenches were added with the drawn read
+path and run at the crossings afterwards, on the schematic of the
+up-shifter with three 2.5 um pull-down fingers and 12 um limiters. Their
+figures are given in the next table.
+
+=============  ===========  ===============  ==============  ============  =================  ==================
+Figure         Limit        slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_passives  fast_high_passives
+=============  ===========  ===============  ==============  ============  =================  ==================
+delay_ns       at most 35   32.05 met        27.96 met       4.552 met     30.18 met          2.679 met
+hold_mv        not judged   1.2e-5           6.5e-4          0.037         6.0e-6             0.037
+precharge_ns   at most 250  52.92 met        7.524 met       6.388 met     44.55 met          5.692 met
+off_leak_pa    not judged   0.54             0.54            0.56          0.54               0.68
+=============  ===========  ===============  ==============  ============  =================  ==================
+
+The up-shift delay is met at every crossing on the schematic. The drawn
+up-shifter misses it at the slow and weak_pmos corners of the main
+configuration, which is recorded in Design failures met (section 16,
+Up-shift delay at slow and weak_pmos).
 
 5. Cases that fail
 ==================
