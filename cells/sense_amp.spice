@@ -8,29 +8,32 @@
 * SEN falls through NMOS on the shared line, so this is the only PMOS edge
 * after the line. The NMOS is kept above two thirds of the PMOS so that the
 * PMOS leakage at weak_nmos cannot lift SE in the precharge phase.
-XMPE SE   SEN  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5  L=0.35 ad=0.435  as=0.435  pd=3.58 ps=3.58
-XMNE SE   SEN  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPE SE   SEN  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5  L=0.35 ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMNE SE   SEN  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * integrating first stage
 * Two devices high only, so the inputs see most of the supply at 0.54 V.
-* The 6 um pair keeps the offset near 6.5 mV sigma at slow.
-XMT  T    SE   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4    L=0.35 ad=1.16   as=1.16   pd=8.58 ps=8.58
-XMI1 DA   RBL  T   VSS sky130_fd_pr__nfet_01v8_lvt W=6    L=0.35 ad=1.74   as=1.74   pd=12.58 ps=12.58
-XMI2 DB   VREF T   VSS sky130_fd_pr__nfet_01v8_lvt W=6    L=0.35 ad=1.74   as=1.74   pd=12.58 ps=12.58
-XMRA DA   SE   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRB DB   SE   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The tail discharges the pair's common source, precharged near VREF less a
+* threshold, before the pair can integrate, so it is wider than the pair.
+XMT  T    SE   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12   L=0.35 ad=3.48   as=3.48   pd=24.58 ps=24.58
+XMI1 DA   RBL  T   VSS sky130_fd_pr__nfet_01v8_lvt W=10   L=0.35 ad=2.9    as=2.9    pd=20.58 ps=20.58
+XMI2 DB   VREF T   VSS sky130_fd_pr__nfet_01v8_lvt W=10   L=0.35 ad=2.9    as=2.9    pd=20.58 ps=20.58
+XMRA DA   SE   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMRB DB   SE   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * cross-coupled NOR latch
 * The first of DA and DB to fall sets its side, so the latch compares
 * arrival times and has no ratioed fight at any corner. Both outputs are
-* low in reset, which leaves the up-shifter holding Q.
-XMP1 PA   DB   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
-XMP2 OUT  OUTB PA  VDD sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
-XMN1 OUT  DB   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1    L=0.35 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XMN2 OUT  OUTB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1    L=0.35 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XMP3 PB   DA   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
-XMP4 OUTB OUT  PB  VDD sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
-XMN3 OUTB DA   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1    L=0.35 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XMN4 OUTB OUT  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1    L=0.35 ad=0.29   as=0.29   pd=2.58 ps=2.58
+* low in reset, which leaves the up-shifter holding Q. The input PMOS is
+* next to the output, so the stack's inner node waits at VDD and the
+* output starts to rise as soon as its input falls.
+XMP2 PA   OUTB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3    L=0.35 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XMP1 OUT  DB   PA  VDD sky130_fd_pr__pfet_01v8_lvt W=3    L=0.35 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XMN1 OUT  DB   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6  L=0.35 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XMN2 OUT  OUTB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6  L=0.35 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XMP4 PB   OUT  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3    L=0.35 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XMP3 OUTB DA   PB  VDD sky130_fd_pr__pfet_01v8_lvt W=3    L=0.35 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XMN3 OUTB DA   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6  L=0.35 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XMN4 OUTB OUT  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6  L=0.35 ad=0.174  as=0.174  pd=1.78  ps=1.78
 
 .ends sense_amp

@@ -240,20 +240,21 @@ proc precharge {} {
 
 # The PMOS sit in a low row right above the NMOS, to keep the gate and drain
 # links short. The input pair is one diffusion: a dummy, AA BBBB AA, a dummy,
-# where A is a 1.5 um finger of XMI1 (RBL) and B one of XMI2 (VREF). Both
+# where A is a 2.5 um finger of XMI1 (RBL) and B one of XMI2 (VREF). Both
 # devices have four fingers about one centroid, and DA and DB each get two
 # inner drain diffusions. The ends are tail diffusions, and each dummy has
 # the tail on its source, drain and gate, so it carries no current and LVS
 # drops it. DA and DB run to the latch on metal 2 tracks of nearly equal
 # length, one each side of the latch's gate contact row.
 
-set SA_PMOS_Y 3.85
-set SA_NWELL_Y 3.6
+set SA_PAIR_W 2.5
+set SA_PMOS_Y 4.85
+set SA_NWELL_Y 4.6
 
 # pair drain strip up to its track
 proc drain_up {x y track} {
-    global NMOS_Y
-    vwire m1 $x [expr {$NMOS_Y + 1.5}] $y
+    global NMOS_Y SA_PAIR_W
+    vwire m1 $x [expr {$NMOS_Y + $SA_PAIR_W}] $y
     via1 $x $track
 }
 
@@ -264,15 +265,16 @@ proc low_pmos {name x w nf} {
 }
 
 proc sense_amp {} {
-    global H RAIL NMOS_Y SA_PMOS_Y SA_NWELL_Y
+    global H RAIL NMOS_Y SA_PAIR_W SA_PMOS_Y SA_NWELL_Y
     begin_cell sense_amp
-    set width 15.7
+    set width 16.98
     set t_track    [expr {$NMOS_Y + 0.25}]
-    set out_low    [expr {$NMOS_Y + 0.75}]
-    set da_track   2.45
-    set gate_track 2.95
-    set db_track   3.45
-    set se_y       3.45
+    set out_low    [expr {$NMOS_Y + 0.5}]
+    set outb_low   [expr {$NMOS_Y + 0.1}]
+    set da_track   3.45
+    set gate_track 3.95
+    set db_track   4.45
+    set se_y       4.45
     set outb_high  [expr {$SA_PMOS_Y + 1.05}]
     set out_high   [expr {$SA_PMOS_Y + 1.55}]
 
@@ -287,19 +289,19 @@ proc sense_amp {} {
     vwire m1 [sd XMNE 1] [top XMNE] [bottom XMPE]
 
     # tail and SE bar
-    device XMT nfet_01v8_lvt 2.6 [expr {$NMOS_Y + 1.0}] 2.0 0.35 2 top
-    to_rail XMT 0 VSS
-    to_rail XMT 2 VSS
+    device XMT nfet_01v8_lvt 3.24 [expr {$NMOS_Y + 1.5}] 3.0 0.35 4 top
+    foreach k {0 2 4} {to_rail XMT $k VSS}
     hwire m1 $se_y [sd XMNE 1] 1.6 0.23
     mcon 1.6 $se_y
 
     # input pair
-    set c0 3.9
-    device XMDL nfet_01v8_lvt [expr {$c0 + 0.32}] [expr {$NMOS_Y + 0.75}] 1.5 0.35 1 bottom
-    device XMA1 nfet_01v8_lvt [expr {$c0 + 1.28}] [expr {$NMOS_Y + 0.75}] 1.5 0.35 2 top
-    device XMB  nfet_01v8_lvt [expr {$c0 + 3.2}]  [expr {$NMOS_Y + 0.75}] 1.5 0.35 4 bottom
-    device XMA2 nfet_01v8_lvt [expr {$c0 + 5.12}] [expr {$NMOS_Y + 0.75}] 1.5 0.35 2 top
-    device XMDR nfet_01v8_lvt [expr {$c0 + 6.08}] [expr {$NMOS_Y + 0.75}] 1.5 0.35 1 bottom
+    set c0 5.18
+    set pair_y [expr {$NMOS_Y + $SA_PAIR_W / 2.0}]
+    device XMDL nfet_01v8_lvt [expr {$c0 + 0.32}] $pair_y $SA_PAIR_W 0.35 1 bottom
+    device XMA1 nfet_01v8_lvt [expr {$c0 + 1.28}] $pair_y $SA_PAIR_W 0.35 2 top
+    device XMB  nfet_01v8_lvt [expr {$c0 + 3.2}]  $pair_y $SA_PAIR_W 0.35 4 bottom
+    device XMA2 nfet_01v8_lvt [expr {$c0 + 5.12}] $pair_y $SA_PAIR_W 0.35 2 top
+    device XMDR nfet_01v8_lvt [expr {$c0 + 6.08}] $pair_y $SA_PAIR_W 0.35 1 bottom
     set rbl_y  [gate_bar XMA1 top 0 1 XMA2]
     set vref_y [gate_bar XMB bottom 0 3]
     set rbl_x  [expr {$c0 + 6.1}]
@@ -311,7 +313,7 @@ proc sense_amp {} {
         vwire m1 [sd $dummy 0] $y [bottom $dummy]
         vwire m1 [sd $dummy 1] $y [bottom $dummy]
     }
-    set t_x [list [sd XMT 1] [sd XMDL 0] [sd XMDL 1] [sd XMA1 2] [sd XMB 2] [sd XMB 4] [sd XMA2 2] [sd XMDR 1]]
+    set t_x [list [sd XMT 1] [sd XMT 3] [sd XMDL 0] [sd XMDL 1] [sd XMA1 2] [sd XMB 2] [sd XMB 4] [sd XMA2 2] [sd XMDR 1]]
     hwire m2 $t_track [sd XMT 1] [sd XMDR 1]
     foreach x $t_x {via1 $x $t_track}
 
@@ -322,17 +324,18 @@ proc sense_amp {} {
     rect li 1.515 [expr {$se_y - 0.16}] [expr {[gate XMRB 0] + 0.175}] [expr {[pad_bottom XMRA] + 0.085}]
 
     # NOR latch
-    set a 11.4
-    foreach {name x} {XMN2 0.32 XMN1 0.96 XMN3 1.6 XMN4 2.24} {
-        device $name nfet_01v8_lvt [expr {$a + $x}] [expr {$NMOS_Y + 0.5}] 1.0 0.35 1 top
+    # Each NOR's input PMOS sits next to its output, so the stack's inner node
+    # is held at VDD in reset. The two halves are separate diffusions for that.
+    set a 12.68
+    foreach {name x} {XMN2 0.32 XMN1 0.96 XMN3 2.24 XMN4 2.88} {
+        device $name nfet_01v8_lvt [expr {$a + $x}] [expr {$NMOS_Y + 0.3}] 0.6 0.35 1 top
     }
-    foreach {name x} {XMP2 0.32 XMP1 0.96 XMP3 1.6 XMP4 2.24} {
-        low_pmos $name [expr {$a + $x}] 2.0 1
+    foreach {name x} {XMP2 0.32 XMP1 0.96 XMP3 2.24 XMP4 2.88} {
+        low_pmos $name [expr {$a + $x}] 3.0 1
     }
-    to_rail XMN2 0 VSS
-    to_rail XMN1 1 VSS
-    to_rail XMN4 1 VSS
-    to_rail XMP1 1 VDD
+    foreach {name k} {XMN2 0 XMN1 1 XMN3 0 XMN4 1} {to_rail $name $k VSS}
+    to_rail XMP2 0 VDD
+    to_rail XMP4 1 VDD
     foreach {n p} {XMN2 XMP2 XMN1 XMP1 XMN3 XMP3 XMN4 XMP4} {
         vwire li [gate $n 0] [pad_top $n] [pad_bottom $p] 0.17
     }
@@ -348,26 +351,26 @@ proc sense_amp {} {
     li_to_m2 [gate XMN1 0] $db_track
 
     # OUT, closed right of the latch
-    set x_out [expr {$a + 3.2}]
+    set x_out [expr {$a + 3.84}]
     via1 [sd XMN2 1] $out_low
-    via1 [sd XMP2 0] $out_high
+    via1 [sd XMP1 1] $out_high
     li_to_m2 [gate XMN4 0] $gate_track
     hwire m2 $out_low [sd XMN2 1] $x_out
-    hwire m2 $out_high [sd XMP2 0] $x_out
+    hwire m2 $out_high [sd XMP1 1] $x_out
     hwire m2 $gate_track [gate XMN4 0] $x_out
     foreach y [list $out_low $gate_track $out_high] {via2 $x_out $y}
     vwire m3 $x_out $out_low $out_high 0.33
 
     # OUTB, closed left of the latch
     set x_outb [expr {$a - 0.55}]
-    via1 [sd XMN4 0] $t_track
-    via1 [sd XMP4 1] $outb_high
+    via1 [sd XMN4 0] $outb_low
+    via1 [sd XMP3 0] $outb_high
     li_to_m2 [gate XMN2 0] $gate_track
-    hwire m2 $t_track $x_outb [sd XMN4 0]
-    hwire m2 $outb_high $x_outb [sd XMP4 1]
+    hwire m2 $outb_low $x_outb [sd XMN4 0]
+    hwire m2 $outb_high $x_outb [sd XMP3 0]
     hwire m2 $gate_track $x_outb [gate XMN2 0]
-    foreach y [list $t_track $gate_track $outb_high] {via2 $x_outb $y}
-    vwire m3 $x_outb $t_track $outb_high 0.33
+    foreach y [list $outb_low $gate_track $outb_high] {via2 $x_outb $y}
+    vwire m3 $x_outb $outb_low $outb_high 0.33
 
     vss_rail $width
     vdd_rail $width
