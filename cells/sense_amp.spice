@@ -13,11 +13,12 @@ XMNE SE   SEN  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.
 
 * integrating first stage
 * Two devices high only, so the inputs see most of the supply at 0.54 V.
-* The tail discharges the pair's common source, precharged near VREF less a
-* threshold, before the pair can integrate, so it is wider than the pair.
+* The 8 um pair keeps the offset near 4.5 to 5.3 mV sigma. The tail must
+* first discharge the pair's common source, which rests near VREF less a
+* threshold, so it is wider than the pair.
 XMT  T    SE   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12   L=0.35 ad=3.48   as=3.48   pd=24.58 ps=24.58
-XMI1 DA   RBL  T   VSS sky130_fd_pr__nfet_01v8_lvt W=10   L=0.35 ad=2.9    as=2.9    pd=20.58 ps=20.58
-XMI2 DB   VREF T   VSS sky130_fd_pr__nfet_01v8_lvt W=10   L=0.35 ad=2.9    as=2.9    pd=20.58 ps=20.58
+XMI1 DA   RBL  T   VSS sky130_fd_pr__nfet_01v8_lvt W=8    L=0.35 ad=2.32   as=2.32   pd=16.58 ps=16.58
+XMI2 DB   VREF T   VSS sky130_fd_pr__nfet_01v8_lvt W=8    L=0.35 ad=2.32   as=2.32   pd=16.58 ps=16.58
 XMRA DA   SE   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMRB DB   SE   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
@@ -26,14 +27,16 @@ XMRB DB   SE   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.
 * arrival times and has no ratioed fight at any corner. Both outputs are
 * low in reset, which leaves the up-shifter holding Q. The input PMOS is
 * next to the output, so the stack's inner node waits at VDD and the
-* output starts to rise as soon as its input falls.
+* output starts to rise as soon as its input falls. The NMOS are kept
+* above 0.4 of the PMOS, because the input PMOS leakage at weak_nmos lifts
+* both outputs in reset (0.3 V with 0.6 um NMOS).
 XMP2 PA   OUTB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3    L=0.35 ad=0.87   as=0.87   pd=6.58  ps=6.58
 XMP1 OUT  DB   PA  VDD sky130_fd_pr__pfet_01v8_lvt W=3    L=0.35 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XMN1 OUT  DB   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6  L=0.35 ad=0.174  as=0.174  pd=1.78  ps=1.78
-XMN2 OUT  OUTB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6  L=0.35 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XMN1 OUT  DB   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.3  L=0.35 ad=0.377  as=0.377  pd=3.18  ps=3.18
+XMN2 OUT  OUTB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.3  L=0.35 ad=0.377  as=0.377  pd=3.18  ps=3.18
 XMP4 PB   OUT  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3    L=0.35 ad=0.87   as=0.87   pd=6.58  ps=6.58
 XMP3 OUTB DA   PB  VDD sky130_fd_pr__pfet_01v8_lvt W=3    L=0.35 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XMN3 OUTB DA   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6  L=0.35 ad=0.174  as=0.174  pd=1.78  ps=1.78
-XMN4 OUTB OUT  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.6  L=0.35 ad=0.174  as=0.174  pd=1.78  ps=1.78
+XMN3 OUTB DA   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.3  L=0.35 ad=0.377  as=0.377  pd=3.18  ps=3.18
+XMN4 OUTB OUT  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.3  L=0.35 ad=0.377  as=0.377  pd=3.18  ps=3.18
 
 .ends sense_amp

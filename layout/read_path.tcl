@@ -240,14 +240,14 @@ proc precharge {} {
 
 # The PMOS sit in a low row right above the NMOS, to keep the gate and drain
 # links short. The input pair is one diffusion: a dummy, AA BBBB AA, a dummy,
-# where A is a 2.5 um finger of XMI1 (RBL) and B one of XMI2 (VREF). Both
+# where A is a 2 um finger of XMI1 (RBL) and B one of XMI2 (VREF). Both
 # devices have four fingers about one centroid, and DA and DB each get two
 # inner drain diffusions. The ends are tail diffusions, and each dummy has
 # the tail on its source, drain and gate, so it carries no current and LVS
 # drops it. DA and DB run to the latch on metal 2 tracks of nearly equal
 # length, one each side of the latch's gate contact row.
 
-set SA_PAIR_W 2.5
+set SA_PAIR_W 2.0
 set SA_PMOS_Y 4.85
 set SA_NWELL_Y 4.6
 
@@ -269,8 +269,8 @@ proc sense_amp {} {
     begin_cell sense_amp
     set width 16.98
     set t_track    [expr {$NMOS_Y + 0.25}]
-    set out_low    [expr {$NMOS_Y + 0.5}]
-    set outb_low   [expr {$NMOS_Y + 0.1}]
+    set out_low    [expr {$NMOS_Y + 0.75}]
+    set outb_low   [expr {$NMOS_Y + 0.25}]
     set da_track   3.45
     set gate_track 3.95
     set db_track   4.45
@@ -328,7 +328,7 @@ proc sense_amp {} {
     # is held at VDD in reset. The two halves are separate diffusions for that.
     set a 12.68
     foreach {name x} {XMN2 0.32 XMN1 0.96 XMN3 2.24 XMN4 2.88} {
-        device $name nfet_01v8_lvt [expr {$a + $x}] [expr {$NMOS_Y + 0.3}] 0.6 0.35 1 top
+        device $name nfet_01v8_lvt [expr {$a + $x}] [expr {$NMOS_Y + 0.65}] 1.3 0.35 1 top
     }
     foreach {name x} {XMP2 0.32 XMP1 0.96 XMP3 2.24 XMP4 2.88} {
         low_pmos $name [expr {$a + $x}] 3.0 1
