@@ -119,34 +119,40 @@ or "missed" against the main configuration's limit.
 
 The sense amplifier resolves 20 mV either way at every crossing, as the next
 table shows. The offset is a single run without mismatch, so it is the
-systematic part only.
+systematic part only. The figures are from the sense amplifier with the
+8 um pair, 12 um tail and 3 um NOR PMOS of Design failures met (section 17,
+Sense amplifier resolution and offset on the drawn layout), rerun after the
+change; the other testbenches below were run with the earlier 6 um pair.
 
 =============  ==========  ===============  ==============  ============  =================  ==================
 Figure         Limit       slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_passives  fast_high_passives
 =============  ==========  ===============  ==============  ============  =================  ==================
-resolution_ns  at most 50  38.81 met        27.15 met       4.856 met     41.29 met          2.062 met
+resolution_ns  at most 50  34.40 met        23.33 met       4.457 met     36.68 met          1.872 met
 wrong          at most 0   0 met            0 met           0 met         0 met              0 met
-offset_mv      not judged  -0.12            -1.99           3.87          -0.12              8.32
+offset_mv      not judged  -0.12            1.05            2.46          -0.12              3.40
 =============  ==========  ===============  ==============  ============  =================  ==================
 
 4.2 sense_xor
 -------------
 
-The replica XOR figures are given in the next table. The four drops named
+The replica XOR figures are given in the next table. They were rerun with
+the wire loads of the drawn column pitch and the sense amplifier of section
+4.1, which load the dummy wordlines, RRBL and SEN more than the first runs
+did, so the trip comes 30 ns later at ss than it did then. The four drops named
 ``cold``, ``hot``, ``low`` and ``high`` are taken at 0 C and 70 C, 0.54 V and
 0.66 V, in the crossing's own process.
 
 =================  =============  ===============  ==============  ============  =================  ==================
 Figure             Limit          slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_passives  fast_high_passives
 =================  =============  ===============  ==============  ============  =================  ==================
-trip_to_se_ns      at most 50     32.06 met        26.38 met       4.086 met     32.06 met          1.653 met
-drift_ratio        at least 0.75  0.617 missed     0.430 missed    0.535 missed  0.617 missed       0.535 missed
-drop_mv            not judged     446.2            162.6           304.5         446.2              527.8
-clk_to_trip_ns     not judged     120.8            63.36           10.61         120.5              5.211
-drop_mv_cold_low   not judged     446.2            162.6           334.7         446.2              334.7
-drop_mv_cold_high  not judged     637.0            362.2           569.1         637.2              569.1
-drop_mv_hot_low    not judged     393.3            155.8           304.5         393.3              304.5
-drop_mv_hot_high   not judged     594.4            342.6           527.8         595.3              527.8
+trip_to_se_ns      at most 50     40.82 met        32.36 met       5.246 met     40.81 met          2.136 met
+drift_ratio        at least 0.75  0.610 missed     0.433 missed    0.534 missed  0.610 missed       0.534 missed
+drop_mv            not judged     439.4            159.7           295.6         439.4              506.2
+clk_to_trip_ns     not judged     150.8            69.75           13.03         150.5              6.632
+drop_mv_cold_low   not judged     439.4            159.7           326.7         439.4              326.7
+drop_mv_cold_high  not judged     631.9            353.1           553.5         631.8              553.5
+drop_mv_hot_low    not judged     385.3            153.1           295.6         385.3              295.6
+drop_mv_hot_high   not judged     583.4            332.8           506.2         583.6              506.2
 =================  =============  ===============  ==============  ============  =================  ==================
 
 4.3 boost
@@ -222,13 +228,14 @@ array_ua  at most 1  0.0062 met       19.21 missed    60.74 missed  0.0062 met  
 
 The up-shifter and precharge testbenches were added with the drawn read
 path and run at the crossings afterwards, on the schematic of the
-up-shifter with three 2.5 um pull-down fingers and 12 um limiters. Their
+up-shifter with three 2.5 um pull-down fingers and 12 um limiters, driven
+by the sense amplifier of section 4.1. Their
 figures are given in the next table.
 
 =============  ===========  ===============  ==============  ============  =================  ==================
 Figure         Limit        slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_passives  fast_high_passives
 =============  ===========  ===============  ==============  ============  =================  ==================
-delay_ns       at most 35   32.05 met        27.96 met       4.552 met     30.18 met          2.679 met
+delay_ns       at most 35   28.39 met        25.88 met       4.253 met     27.60 met          2.432 met
 hold_mv        not judged   1.2e-5           6.5e-4          0.037         6.0e-6             0.037
 precharge_ns   at most 250  52.92 met        7.524 met       6.388 met     44.55 met          5.692 met
 off_leak_pa    not judged   0.54             0.54            0.56          0.54               0.68
@@ -242,10 +249,17 @@ Up-shift delay at slow and weak_pmos).
 5. Cases that fail
 ==================
 
+The analysis of each case below was made on the first runs, before the
+read path was drawn. The sense_xor, sense_amp, up_shifter and precharge
+testbenches were rerun since, and their figures in section 4 and in the
+first paragraph of case 1 come from the rerun; the probe table, the
+slopes and levels quoted from the runs in case 1, and case 2 come from the
+first runs and were not repeated.
+
 Three rows are missed at the crossings:
 
-1. calibration_drift is missed at every crossing, with drift_ratio 0.617 at
-   slow_high_vdd18 and slow_low_passives, 0.430 at weak_nmos_cold and 0.535
+1. calibration_drift is missed at every crossing, with drift_ratio 0.610 at
+   slow_high_vdd18 and slow_low_passives, 0.433 at weak_nmos_cold and 0.534
    at fast_low_vdd and fast_high_passives, against at least 0.75. The
    testbench takes both ends of the temperature and supply range itself, and
    the replica line carries no kit passive, so the figure depends on the
@@ -254,7 +268,7 @@ Three rows are missed at the crossings:
    values (runs
    ``build/crossings_check_sense_xor_slow``, ``_fast`` and ``_weak_nmos``),
    so the row is missed at the slow corner too, and the crossings add no
-   case of their own. The RRBL drop at the trip grows by 187 to 234 mV when
+   case of their own. The RRBL drop at the trip grows by 180 to 227 mV when
    VDD rises from 0.54 to 0.66 V, where a drop in proportion to VDD would
    grow by 22%. The RRBL level at which X1 crosses mid-rail was taken from a
    DC sweep of the first XOR stage with RRBLB at VDD (decks in
@@ -303,5 +317,6 @@ Three rows are missed at the crossings:
    reach with these devices. The row gates nothing.
 
 Every other row is met at every crossing. The narrowest margins are
-sense_resolution at slow_low_passives (41.3 ns against 50 ns) and
-xor_trip_to_se at both ss crossings (32.1 ns against 50 ns).
+up_shift_delay at slow_high_vdd18 (28.4 ns against 35 ns), sense_resolution
+at slow_low_passives (36.7 ns against 50 ns) and xor_trip_to_se at both ss
+crossings (40.8 ns against 50 ns).

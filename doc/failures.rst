@@ -354,5 +354,51 @@ Attempts
 Fix
    Three 2.5 um pull-down fingers against 12 um limiters keep the
    strength ratio of the first design at weak_nmos and 0 C and cut the
-   load on the latch by a quarter. The row stays unmet at slow and
-   weak_pmos; the whole read still meets its 300 ns at slow.
+   load on the latch by a quarter. With the wider NOR latch of entry 17
+   the drawn shifter takes 38 ns at slow and 51 ns at weak_pmos, so the
+   row stays unmet there. At fast the losing output of the sense
+   amplifier rises to 0.37 V in the first decision of the bench, past the
+   mid-VDD level that the delay is timed from, and the row reads 361 ns;
+   Q itself follows the winning side.
+
+17. Sense amplifier resolution and offset on the drawn layout
+=============================================================
+
+Case
+   The drawn sense amplifier (6 um pair in 1.5 um fingers, 4 um tail, NOR
+   latch of 2 um PMOS and 1 um NMOS) resolved a 20 mV input in 55.7 ns at
+   slow against 50 ns, and its offset over 20 samples was 24.0 mV 3 sigma
+   at slow and 26.2 mV at typical against 20 mV (sense_amp bench,
+   extracted).
+
+Cause
+   With mismatch kept on one group of devices at a time (typical, a copy
+   of the deck), the input pair gave 6.3 mV sigma, the NOR latch 3.6 mV,
+   precharge, XOR and up-shifter together 1.3 mV and the reset PMOS
+   1.0 mV. The 4 um tail set a slow integration, and the drawn wiring on
+   DA, DB and the outputs added the rest of the time.
+
+Attempts
+   Resolution in ns and offset as 3 sigma of 20 samples in mV:
+
+   ============================================================  ===========  ====  ====  =====  ====
+   Change (widths in um)                                         View         Slow  Slow  Typ.   Typ.
+                                                                              res.  3 sd  res.   3 sd
+   ============================================================  ===========  ====  ====  =====  ====
+   Pair 8, tail 10, NOR PMOS 3                                   schematic    36.0  16.1  5.33   17.5
+   The same drawn with 2 um pair fingers                         extracted    49.7  16.4  6.73   20.2
+   Pair 10, tail 12, input PMOS at output, latch NMOS 0.6        extracted    47.4  11.4  6.81   13.7
+   Pair 8, tail 12, input PMOS at output, NOR PMOS 3, NMOS 1.3   extracted    48.6  13.1  6.84   15.3
+   ============================================================  ===========  ====  ====  =====  ====
+
+   The third held both outputs at 0.3 V in reset at weak_nmos, where the
+   input PMOS leaks past a 0.6 um NMOS, and read both values wrong there.
+
+Fix
+   The fourth sizing, drawn with a common-centroid pair of four 2 um
+   fingers each and a 16.98 um cell inside the 17.3 um pitch. With the
+   up-shifter of entry 16 as its load it resolves in 47.6 ns at slow, and
+   its offset is 13.3 mV 3 sigma at slow and 15.0 mV at typical
+   (sense_amp bench, extracted). The XOR trip to SE grew from 40 to 44 ns
+   at slow, since the wider tail loads SE.
+
