@@ -58,6 +58,28 @@ steps. It is the input at which the decision turns, found by bisection in
 
 The cross_cal bench runs the column and column_k decks and takes their steps.
 
+The benches of the drawn read path were run the same way at commit 50712c0,
+with the four drawn leaves extracted (capacitance only), as the next table
+shows. The sense amplifier was run again there because its sizes changed
+after the first runs.
+
+=============  ========  =========  =====================================  ==========================================
+Testbench      Step      Quarter    Figures at the step                    Figures at the quarter
+=============  ========  =========  =====================================  ==========================================
+sense_amp      0.25 ns   0.0625 ns  wrong 0, resolution_ns 6.658,          wrong 0, resolution_ns 6.642,
+                                    xor_trip_to_se_ns 7.762,               xor_trip_to_se_ns 7.758,
+                                    offset_mv 2.46                         offset_mv 2.46
+up_shifter     0.5 ns    0.125 ns   delay_ns 10.539, rise_ns 3.461,        delay_ns 10.504, rise_ns 3.519,
+                                    hold_mv 0.00045                        hold_mv 0.00045
+precharge      0.5 ns    0.125 ns   precharge_ns 11.113,                   precharge_ns 11.148,
+                                    off_leak_pa 0.60                       off_leak_pa 0.60
+=============  ========  =========  =====================================  ==========================================
+
+The largest move is the up-shifter's rise time, 1.7%. The CPU times at the
+step and at the quarter were 36 and 83 s for sense_amp, 2.4 and 7.3 s for
+up_shifter and 0.4 and 0.9 s for precharge, on a machine that was running
+CI at the same time.
+
 3. Steps that were not kept
 ===========================
 

@@ -232,9 +232,10 @@ the rest are open and stand in the pending list.
        leaking 2 um PMOS, so at weak_nmos they may sit at 0.3 to 0.4 V;
        at weak_pmos an early recovery of DA may pulse OUTB high.
      - major
-     - None needed for the first case: OUT and OUTB sat at 51 mV between
-       decisions (up_shifter bench at weak_nmos, extracted, nodes measured
-       in a copy of the deck). The second case is not tested under
+     - None needed for the first case: with the 1.3 um latch NMOS and
+       3 um PMOS, OUT and OUTB sat at 54 mV between decisions (up_shifter
+       bench at weak_nmos, extracted, nodes measured in a copy of the
+       deck). The second case is not tested under
        mismatch; without mismatch Q holds at every corner.
      - up_shifter bench (figure hold_mv) at every corner.
    * - R26
