@@ -25,9 +25,10 @@ XMN4 X2 AB    VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2
 
 * shared line, precharged with the read lines and pulled low through NMOS
 * The line runs past 16 column SE inverters, so it falls through NMOS and
-* each column makes its own SE.
-XMD1 SEN X1    VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10   L=0.35 ad=2.9    as=2.9    pd=20.58 ps=20.58
-XMD2 SEN X2    VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10   L=0.35 ad=2.9    as=2.9    pd=20.58 ps=20.58
+* each column makes its own SE. The 14 um drivers keep the trip to SE under
+* 50 ns at slow with the 12 um sense amplifier tails on SE.
+XMD1 SEN X1    VSS VSS sky130_fd_pr__nfet_01v8_lvt W=14   L=0.35 ad=4.06   as=4.06   pd=28.58 ps=28.58
+XMD2 SEN X2    VSS VSS sky130_fd_pr__nfet_01v8_lvt W=14   L=0.35 ad=4.06   as=4.06   pd=28.58 ps=28.58
 XMPC SEN PCH_N VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 .ends sense_xor

@@ -121,15 +121,17 @@ The sense amplifier resolves 20 mV either way at every crossing, as the next
 table shows. The offset is a single run without mismatch, so it is the
 systematic part only. The figures are from the sense amplifier with the
 8 um pair, 12 um tail and 3 um NOR PMOS of Design failures met (section 17,
-Sense amplifier resolution and offset on the drawn layout), rerun after the
-change; the other testbenches below were run with the earlier 6 um pair.
+Sense amplifier resolution and offset on the drawn layout) and the 14 um SEN
+drivers of sense_xor, rerun after those changes. The boost, column_k, seu and
+standby testbenches below were run with the earlier 6 um pair and 10 um
+drivers.
 
 =============  ==========  ===============  ==============  ============  =================  ==================
 Figure         Limit       slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_passives  fast_high_passives
 =============  ==========  ===============  ==============  ============  =================  ==================
-resolution_ns  at most 50  34.40 met        23.33 met       4.457 met     36.68 met          1.872 met
+resolution_ns  at most 50  34.22 met        22.43 met       4.361 met     36.50 met          1.864 met
 wrong          at most 0   0 met            0 met           0 met         0 met              0 met
-offset_mv      not judged  -0.12            1.05            2.46          -0.12              3.40
+offset_mv      not judged  -0.35            1.05            2.46          -0.35              3.40
 =============  ==========  ===============  ==============  ============  =================  ==================
 
 4.2 sense_xor
@@ -137,22 +139,23 @@ offset_mv      not judged  -0.12            1.05            2.46          -0.12 
 
 The replica XOR figures are given in the next table. They were rerun with
 the wire loads of the drawn column pitch and the sense amplifier of section
-4.1, which load the dummy wordlines, RRBL and SEN more than the first runs
-did, so the trip comes 30 ns later at ss than it did then. The four drops named
+4.1 and the 14 um SEN drivers, which load the dummy wordlines, RRBL and SE
+more than the first runs did, so the trip comes 32 ns later at ss than it
+did then. The four drops named
 ``cold``, ``hot``, ``low`` and ``high`` are taken at 0 C and 70 C, 0.54 V and
 0.66 V, in the crossing's own process.
 
 =================  =============  ===============  ==============  ============  =================  ==================
 Figure             Limit          slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_passives  fast_high_passives
 =================  =============  ===============  ==============  ============  =================  ==================
-trip_to_se_ns      at most 50     40.82 met        32.36 met       5.246 met     40.81 met          2.136 met
-drift_ratio        at least 0.75  0.610 missed     0.433 missed    0.534 missed  0.610 missed       0.534 missed
-drop_mv            not judged     439.4            159.7           295.6         439.4              506.2
-clk_to_trip_ns     not judged     150.8            69.75           13.03         150.5              6.632
-drop_mv_cold_low   not judged     439.4            159.7           326.7         439.4              326.7
-drop_mv_cold_high  not judged     631.9            353.1           553.5         631.8              553.5
-drop_mv_hot_low    not judged     385.3            153.1           295.6         385.3              295.6
-drop_mv_hot_high   not judged     583.4            332.8           506.2         583.6              506.2
+trip_to_se_ns      at most 50     38.89 met        31.17 met       5.071 met     38.88 met          2.112 met
+drift_ratio        at least 0.75  0.622 missed     0.433 missed    0.542 missed  0.622 missed       0.542 missed
+drop_mv            not judged     449.7            165.9           310.9         449.7              532.3
+clk_to_trip_ns     not judged     153.1            71.56           13.36         152.8              6.774
+drop_mv_cold_low   not judged     449.7            165.9           340.3         449.7              340.3
+drop_mv_cold_high  not judged     639.4            368.0           573.7         639.5              573.7
+drop_mv_hot_low    not judged     398.0            159.2           310.9         398.0              310.9
+drop_mv_hot_high   not judged     599.1            349.4           532.3         598.7              532.3
 =================  =============  ===============  ==============  ============  =================  ==================
 
 4.3 boost
@@ -235,7 +238,7 @@ figures are given in the next table.
 =============  ===========  ===============  ==============  ============  =================  ==================
 Figure         Limit        slow_high_vdd18  weak_nmos_cold  fast_low_vdd  slow_low_passives  fast_high_passives
 =============  ===========  ===============  ==============  ============  =================  ==================
-delay_ns       at most 35   28.39 met        25.88 met       4.253 met     27.60 met          2.432 met
+delay_ns       at most 35   28.38 met        25.86 met       4.252 met     27.61 met          2.412 met
 hold_mv        not judged   1.2e-5           6.5e-4          0.037         6.0e-6             0.037
 precharge_ns   at most 250  52.92 met        7.524 met       6.388 met     44.55 met          5.692 met
 off_leak_pa    not judged   0.54             0.54            0.56          0.54               0.68
@@ -258,8 +261,8 @@ first runs and were not repeated.
 
 Three rows are missed at the crossings:
 
-1. calibration_drift is missed at every crossing, with drift_ratio 0.610 at
-   slow_high_vdd18 and slow_low_passives, 0.433 at weak_nmos_cold and 0.534
+1. calibration_drift is missed at every crossing, with drift_ratio 0.622 at
+   slow_high_vdd18 and slow_low_passives, 0.433 at weak_nmos_cold and 0.542
    at fast_low_vdd and fast_high_passives, against at least 0.75. The
    testbench takes both ends of the temperature and supply range itself, and
    the replica line carries no kit passive, so the figure depends on the
@@ -268,7 +271,7 @@ Three rows are missed at the crossings:
    values (runs
    ``build/crossings_check_sense_xor_slow``, ``_fast`` and ``_weak_nmos``),
    so the row is missed at the slow corner too, and the crossings add no
-   case of their own. The RRBL drop at the trip grows by 180 to 227 mV when
+   case of their own. The RRBL drop at the trip grows by 190 to 233 mV when
    VDD rises from 0.54 to 0.66 V, where a drop in proportion to VDD would
    grow by 22%. The RRBL level at which X1 crosses mid-rail was taken from a
    DC sweep of the first XOR stage with RRBLB at VDD (decks in
@@ -318,5 +321,5 @@ Three rows are missed at the crossings:
 
 Every other row is met at every crossing. The narrowest margins are
 up_shift_delay at slow_high_vdd18 (28.4 ns against 35 ns), sense_resolution
-at slow_low_passives (36.7 ns against 50 ns) and xor_trip_to_se at both ss
-crossings (40.8 ns against 50 ns).
+at slow_low_passives (36.5 ns against 50 ns) and xor_trip_to_se at both ss
+crossings (38.9 ns against 50 ns).

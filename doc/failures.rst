@@ -399,6 +399,10 @@ Fix
    fingers each and a 16.98 um cell inside the 17.3 um pitch. With the
    up-shifter of entry 16 as its load it resolves in 47.6 ns at slow, and
    its offset is 13.3 mV 3 sigma at slow and 15.0 mV at typical
-   (sense_amp bench, extracted). The XOR trip to SE grew from 40 to 44 ns
-   at slow, since the wider tail loads SE.
+   (sense_amp bench, extracted). The wider tail loads SE, and the trip to
+   SE in the sense_xor bench at slow grew from 48.8 to 52.3 ns against
+   50 ns (extracted). The SEN drivers of sense_xor went from 10 to 14 um,
+   which brought it to 46.9 ns; a sweep of the extracted netlist had shown
+   that a narrower tail (8 um, 50.5 ns) or a wider SE inverter (2.5 um,
+   54.0 ns, from its added load on SEN) would not.
 

@@ -454,16 +454,19 @@ proc xor_half {side names own_track other_track} {
     li_to_m2 $x $other_track
 
     # X node to the SEN driver
-    device $drive nfet_01v8_lvt [xor_x $side 7.68] [expr {$NMOS_Y + 1.25}] 2.5 0.35 4 top
+    # The X track runs above the driver's gate contact row.
+    set x_track 5.0
+    device $drive nfet_01v8_lvt [xor_x $side 7.68] [expr {$NMOS_Y + 1.75}] 3.5 0.35 4 top
     foreach k {0 2 4} {to_rail $drive $k VSS}
     gate_bar $drive top 0 3
     set x_gate [xor_x $side 6.72]
-    vwire li $x_gate [pad_top $drive] 4.5 0.17
-    li_to_m2 $x_gate 4.5
+    vwire li $x_gate [pad_top $drive] $x_track 0.17
+    li_to_m2 $x_gate $x_track
     set x_small [xor_sd $side $small 0]
-    vwire m1 $x_small [top $small] 4.5
-    foreach x [list [xor_sd $side $big 1] $x_node $x_small] {via1 $x 4.5}
-    hwire m2 4.5 [xor_sd $side $big 1] $x_gate
+    vwire m1 $x_small [top $small] $x_track
+    vwire m1 [xor_sd $side $big 1] [top $big] $x_track
+    foreach x [list [xor_sd $side $big 1] $x_node $x_small] {via1 $x $x_track}
+    hwire m2 $x_track [xor_sd $side $big 1] $x_gate
     foreach k {1 3} {via1 [sd $drive $k] [expr {$NMOS_Y + 0.5}]}
 }
 
