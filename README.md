@@ -49,25 +49,34 @@ simulates those four leaves as extracted netlists (capacitance only).
 
 ## 2. Results
 
-The table below is `spec/table.md` of the `signoff run` made by `.ci/run` in a
-clean clone of commit 9b0597d; the only later changes are to the pending list
-and the documents.
-Every figure comes from the schematic, simulated in ngspice with the kit's
-continuous models at the corners of the specification; no layout is drawn or
-extracted yet. "Worst" is the worst value over the corners and mismatch
-samples that the row names, and "Where" is the run that gave it.
+The tables below are the `spec/table.md` files of the two `signoff run`s that
+`.ci/run` made in a clean clone of commit 85fe341, with an empty HOME, in
+75 minutes on 8 cores. Only the documents and the wording of the pending
+list have changed since.
+
+The first table is the main configuration, `signoff/indigo_latch.toml`. In
+every one of its benches the four drawn leaves of the read path (precharge,
+sense_amp, sense_xor and up_shifter) are extracted netlists with their wiring
+capacitance, and every other block (cells, replica, decoders, phase control,
+boost, write path and the kit's buffers) is its schematic with junction areas
+and estimated wire loads. The tool's status column says "on the schematic"
+because each bench holds schematic blocks, so read access, the sense and SE
+figures and the RBL swings come from the extracted read path, and write,
+upset, leakage and boost figures from the schematic. "Worst" is the worst
+value over the corners and mismatch samples that the row names, and "Where"
+is the run that gave it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse, bit errors after calibration, 1 MHz, typical | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | Checkerboard and inverse, bit errors after calibration, 1 MHz, every corner | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | Controller clocks from reset release to calibration done | at most 64 | 9 | clocks | typical | 9 | 9 | met on the schematic |
-| Core supply current, reads and writes alternating at 1 MHz | at most 3 | 2.3925 | uA | typical | 2.3925 | 2.3925 | met on the schematic |
-| Read access, clock to 1.8 V output, critical column | at most 300 | 499.44 | ns | slow | 499.44 | 499.44 | missed on the schematic |
-| Critical-column read errors after calibration, worst-case leakage loads | at most 0 | 103 | bits | slow sample 1 | 0 | 103 | missed on the schematic |
-| Boosted write, clock to the last of the four storage nodes flipped | at most 500 | 302.78 | ns | slow sample 40 | 203.51 | 302.78 | met on the schematic |
+| Core supply current, reads and writes alternating at 1 MHz | at most 3 | 2.9435 | uA | typical | 2.9435 | 2.9435 | met on the schematic |
+| Read access, clock to 1.8 V output, critical column | at most 300 | 275.65 | ns | slow | 275.65 | 275.65 | met on the schematic |
+| Critical-column read errors after calibration, worst-case leakage loads | at most 0 | 0 | bits | slow sample 1 | 0 | 0 | met on the schematic |
+| Boosted write, clock to the last of the four storage nodes flipped | at most 500 | 293.69 | ns | slow sample 12 | 211.44 | 293.69 | met on the schematic |
 | 70 ps, plus or minus 75 uA on any single storage node, hold and read | at most 0 | 0 | cells | typical | 0 | 0 | met on the schematic |
-| Array standby leakage | at most 1 | 63.916 | uA | fast | 63.916 | 63.916 | missed on the schematic (stretch) |
+| Array standby leakage | at most 1 | 72.898 | uA | fast | 72.898 | 72.898 | missed on the schematic (stretch) |
 | Model bitline swing at sense enable against the transistors | at most 15 |  | % |  |  |  | not measured |
 | Self-checking controller bench around the macro model | at most 0 |  | checks |  |  |  | not measured |
 | Unknown controller outputs after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
@@ -75,17 +84,40 @@ samples that the row names, and "Where" is the run that gave it.
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Critical-column calibration, scored writes and reads, every corner | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
-| RBL swing at SE with three active dummies; VREF gap of 50 mV plus 3 sigma of offset | at least 65 | 319.52 | mV | weak_nmos | 319.52 | 659.01 | met on the schematic |
-| Array standby leakage at every corner, printed only | at most 1 | 128.33 | uA | weak_nmos | 0.0035693 | 128.33 | missed on the schematic (stretch) |
-| VBST droop from the boost peak to the end of the access phase | at most 10 | 5.158 | % of VDD | fast | 0.22789 | 5.158 | met on the schematic |
-| Smallest over largest RRBL drop at the SE trip, 0 and 70 C, 0.54 and 0.66 V; one calibration step buys 0.75 | at least 0.75 | 0.60336 |  | weak_nmos | 0.60336 | 0.81105 | missed on the schematic |
+| RBL swing at SE with three active dummies; VREF gap of 50 mV plus 3 sigma of offset | at least 65 | 143.26 | mV | weak_nmos | 143.26 | 554.71 | met on the schematic |
+| Weak-cell reads calibrated at one corner of the temperature and supply range and read at the opposite one, four ways | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
+| RBL swing at SE with three active dummies over four | at least 1.15 | 1.0001 |  | weak_pmos | 1.0001 | 1.2076 | missed on the schematic |
+| Sense amplifier resolution from SE, 20 mV either way | at most 50 | 47.073 | ns | slow | 2.2335 | 47.073 | met on the schematic |
+| Sense amplifier decisions wrong at 20 mV either way | at most 0 | 0 | decisions | typical | 0 | 0 | met on the schematic |
+| Sense amplifier input offset, 3 sigma about the mean, 20 samples | at most 20 | 14.729 | mV | typical, 3sigma of 20 samples | -15.479 | 14.729 | met on the schematic |
+| Replica XOR trip to SE at the column | at most 50 | 46.93 | ns | slow | 2.3937 | 46.93 | met on the schematic |
+| Array standby leakage at every corner, printed only | at most 1 | 143.41 | uA | weak_nmos | 0.0063941 | 143.41 | missed on the schematic (stretch) |
+| VBST droop from the boost peak to the end of the access phase | at most 10 | 0.58757 | % of VDD | weak_nmos | 0.0002963 | 0.58757 | met on the schematic |
+| Smallest over largest RRBL drop at the SE trip, 0 and 70 C, 0.54 and 0.66 V; one calibration step buys 0.75 | at least 0.75 | 0.42002 |  | weak_nmos | 0.42002 | 0.80648 | missed on the schematic |
+
+The second table is the drawn read path, `signoff/indigo_latch_read_path.toml`,
+whose figures all come from the extracted leaves. All four leaves have zero
+DRC errors and an LVS match, and the planted layout fault (one finger of the
+RBL input device wired to DB) is caught by LVS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Read line, 45 fF and a sense amplifier input, from 0 V to 10 mV under VDD, in half the 500 ns precharge phase | at most 250 | 108.09 | ns | weak_pmos | 5.183 | 108.09 | met |
+| Sense amplifier resolution from SE, 20 mV either way, drawn read path | at most 50 | 47.073 | ns | slow | 2.2342 | 47.073 | met |
+| XOR first node at mid-rail to SE at the column, RRBL ramped in 20 ns, drawn read path | at most 50 | 39.035 | ns | slow | 3.3526 | 39.035 | met |
+| Sense amplifier output to Q at half VDD18, 10 fF and a kit buffer; the read budget's 35 ns | at most 35 | 360.6 | ns | fast | 10.528 | 360.6 | missed |
 
 The rows that are missed or not measured stand in `signoff/pending` with
-their reasons. Read access at slow (0.54 V, 0 C) is 499 ns against 300 ns,
-and with mismatch the read runs past the access phase in 40 of 50 samples; at
-typical it is 70 ns. The whole macro writes and reads the checkerboard and its
-inverse with zero errors at all five corners, and calibrates in 9 clocks.
+their reasons and best figures, and the attempts made on each are recorded in
+`doc/failures.rst`. The VREF gap is 50 mV below VDD in every bench.
 
+In the same run the whole macro wrote and read the checkerboard and its
+inverse with zero errors at all five corners and calibrated in 9 clocks, and
+the calibration chose three active dummies (k = 3) at every corner. Read
+access in the critical column was 41 ns at typical, 238 ns at weak_pmos and
+276 ns at slow. The core current at typical, 2.94 uA against 3 uA, was
+2.53 uA before the read path was drawn and the sense amplifier widened
+(macro bench at typical, an earlier run).
 
 ## 3. Use
 
@@ -121,7 +153,10 @@ below.
 The project needs the `signoff` tool on the PATH. It runs the benches at the
 five corners of the specification, with mismatch samples where a row asks for
 them, and compares every figure with the locked limits in
-`signoff/indigo_latch.limits.toml`. Only a run whose last line reads
+`signoff/indigo_latch.limits.toml`. A second configuration,
+`signoff/indigo_latch_read_path.toml`, checks the drawn read path: DRC, LVS,
+extraction, one row for each leaf and the planted layout fault. `.ci/run`
+runs both. Only a run whose last line reads
 `SIGNOFF PASS` is signed off. Rows and parts that are not met or not built yet
 are listed, each with its reason, in `signoff/pending`, which CI prints.
 
@@ -141,17 +176,25 @@ are listed, each with its reason, in `signoff/pending`, which CI prints.
 
 ## 6. Run times
 
-The figures below are the wall times of single runs inside that `signoff run`,
-which ran 8 simulations at a time on 8 cores, one ngspice thread each; each
-run is one process, so its CPU time is within a few percent of its wall time.
+The times below are the wall times of single runs in that `signoff run` of
+the main configuration, read from the modification times of each run's deck
+and log. It ran 8 simulations at a time on 8 cores, one ngspice thread each,
+so each run's CPU time is within a few percent of its wall time.
 
-| Run | Simulated time | Wall time |
+| Bench | Simulated time of one run | Wall time of one run |
 |---|---|---|
-| macro bench, typical | 84 us (ramp, 9 calibration clocks, 66 test cycles) | 25 min |
-| column bench, one mismatch sample at slow | 32 to 40 us | 4 min |
-| column bench, typical | 32 us | 3 min |
-| whole `.ci/run`: build, tests, `signoff run` with the planted fault | | 47 min |
+| macro, each of five corners | about 84 us (ramp, 9 calibration clocks, 66 test cycles) | 38 to 49 min |
+| column, each of five corners | about 16 us | 2.9 to 3.9 min |
+| column, each of 50 mismatch samples at slow | about 16 us | 2.4 to 3.7 min |
+| column_k, each of five corners | 4.5 us | 0.8 to 1.2 min |
+| cross_cal, each of five corners | eight column and column_k runs | 14 to 15 min |
+| seu, each of five corners | 7.5 us and 39.6 us | 3.8 to 4.9 min |
+| standby, each of five corners | 5 us | 1.8 to 2.3 min |
+| boost, each of five corners | 5.5 us | 0.1 to 2.6 min |
+| sense_amp, each corner and each of 40 samples | eleven runs of 200 ns | 0.4 to 1.0 min |
+| sense_xor, each of five corners | five runs of 400 ns | 0.3 to 0.5 min |
+| whole `.ci/run`: build, tests, both configurations with their planted faults | | 75 min |
 
-The five macro corners run side by side and set the length of the whole run;
-the 50 column samples fill the remaining cores.
-
+The five macro corners run side by side from the start and set the length of
+the whole run; the other runs fill the remaining three cores. The drawn
+read-path configuration takes about a minute.
