@@ -6,14 +6,14 @@
 
 * column SE inverter
 * SEN falls through NMOS on the shared line, so this is the only PMOS edge
-* after the line. The NMOS is kept above two thirds of the PMOS so that the
+* after the line. The NMOS is kept above half of the PMOS so that the
 * PMOS leakage at weak_nmos cannot lift SE in the precharge phase.
 XMPE SE   SEN  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5  L=0.35 ad=0.435  as=0.435  pd=3.58  ps=3.58
 XMNE SE   SEN  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * integrating first stage
 * Two devices high only, so the inputs see most of the supply at 0.54 V.
-* The 8 um pair keeps the offset near 4.5 to 5.3 mV sigma. The tail must
+* The 8 um pair keeps the offset near 4.4 to 4.9 mV sigma. The tail must
 * first discharge the pair's common source, which rests near VREF less a
 * threshold, so it is wider than the pair.
 XMT  T    SE   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12   L=0.35 ad=3.48   as=3.48   pd=24.58 ps=24.58
