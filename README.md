@@ -51,8 +51,8 @@ simulates those four leaves as extracted netlists (capacitance only).
 
 The tables below are the `spec/table.md` files of the two `signoff run`s that
 `.ci/run` made in a clean clone of commit 85fe341, with an empty HOME, in
-75 minutes on 8 cores. Only the documents and the wording of the pending
-list have changed since.
+75 minutes on 8 cores. Only the documents, the wording of the pending
+list and two comments in `cells/sense_amp.spice` have changed since.
 
 The first table is the main configuration, `signoff/indigo_latch.toml`. In
 every one of its benches the four drawn leaves of the read path (precharge,
