@@ -212,9 +212,10 @@ the rest are open and stand in the pending list.
        long after the replica crosses mid-rail and the swing per step of k
        is small at weak_pmos.
      - major
-     - Open. Trip to SE is 40 ns at slow (sense_amp bench, extracted, row
-       xor_trip_to_se at most 50 ns); the swing growth is unmet at weak_pmos
-       and fast.
+     - Open. Trip to SE is 46.9 ns at slow with the 14 um SEN drivers
+       (sense_xor bench, extracted read path, row xor_trip_to_se at most
+       50 ns, clean-clone run of 85fe341); the swing growth is unmet at
+       weak_pmos and fast.
      - column_k at every corner (row replica_swing_growth, listed).
    * - R24
      - With a 50 mV gap, 3 sigma of offset and the weak cell leave no
@@ -222,11 +223,12 @@ the rest are open and stand in the pending list.
        10 mV onto the floating RBL, and an undecoupled VREF kicks harder.
      - major
      - Open. The offset is sampled with floating RBL and REFL precharged
-       through their own devices (sense_amp bench); kickback is not
+       through their own devices (sense_amp bench, 14.7 mV 3 sigma at
+       typical, extracted, clean-clone run of 85fe341); kickback is not
        measured on its own and the margin rule over 256 cells waits for
        the model.
-     - sense_amp bench (row sense_offset, listed); cross_cal at every
-       corner (row calibration_held).
+     - sense_amp bench (row sense_offset); cross_cal at every corner (row
+       calibration_held).
    * - R25
      - In reset the NOR latch outputs are held low by 1 um NMOS against a
        leaking 2 um PMOS, so at weak_nmos they may sit at 0.3 to 0.4 V;
