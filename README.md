@@ -5,8 +5,8 @@ runs its core from 0.54 to 0.66 V and reads out to a 1.8 V domain. Each bit is
 a DICE latch, so a particle strike on any one storage node is undone by the
 other three, and it is read through a decoupled two-transistor buffer so that
 a read never disturbs the cell. Writes go through four access devices under a
-write wordline that a bootstrap on a MIM capacitor lifts to about 1.75 times
-VDD (boost bench at typical, schematic). Sense timing comes from a worst-case
+write wordline that a bootstrap on a MIM capacitor lifts to 1.68 times VDD
+(boost bench at typical, schematic, clean-clone run of 85fe341). Sense timing comes from a worst-case
 replica column: one to four active dummies, chosen by RSEL, discharge a
 replica line, and an XOR of that line against a second, undischarged one
 raises sense enable with no delay chain. A start-up controller on the 1.8 V
