@@ -7,11 +7,11 @@ other three, and it is read through a decoupled two-transistor buffer so that
 a read never disturbs the cell. Writes go through four access devices under a
 write wordline that a bootstrap on a MIM capacitor lifts to 1.68 times VDD
 (boost bench at typical, schematic, clean-clone run of 85fe341). Sense timing
-comes from a worst-case replica column: one to four active dummies, chosen
-by RSEL, discharge a replica line, and an XOR of that line against a second, undischarged one
-raises sense enable with no delay chain. A start-up controller on the 1.8 V
-side calibrates RSEL at power-up. The macro is meant for the always-on logic
-of implants and small satellites.
+comes from a worst-case replica column: one to four active dummies, chosen by
+RSEL, discharge a replica line, and an XOR of that line against a second,
+undischarged one raises sense enable with no delay chain. A start-up
+controller on the 1.8 V side calibrates RSEL at power-up. The macro is meant
+for the always-on logic of implants and small satellites.
 
 ## 1. Block diagram
 
