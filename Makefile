@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
 CONFIG      := signoff/indigo_latch.toml
 
-.PHONY: all netlists check-netlists macro test signoff crossings clean venv layout layout-png
+.PHONY: all netlists check-netlists macro test signoff crossings clean venv layout layout-png controller-flow
 
 all: netlists xschem cosim cosim-column layout
 
@@ -30,6 +30,7 @@ include mk/controller.mk
 include mk/column.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ------------------------------------------------------------------------------
 # Netlists above the leaf cells
