@@ -209,13 +209,22 @@ def timing_body(trip, replica):
                   f"alterparam sb3 = {selects[2]}", "reset",
                   "stop when v(xsa0.se) > $&high",
                   "tran 0.05n 3u 0 0.5n",
+                  "let rest = time[length(time) - 1] lt 31e-9",
+                  "if rest eq 0",
+                  "meas tran dwl_rest find v(dwl0) at=29n",
+                  "let rest = dwl_rest gt 0.1*$&supply",
+                  "end",
+                  "if rest",
+                  f"echo \"not_at_rest = {k}\"",
+                  "else",
                   "meas tran t_dwl when v(dwl0)=$&half rise=1",
                   "meas tran t_trip when v(xrep.rrbl)=$&trip fall=1",
                   "meas tran t_se when v(xsa0.se)=$&half rise=1",
-                  f"print t_dwl t_trip t_se",
+                  "print t_dwl t_trip t_se",
+                  "end",
                   f"echo k_done = {k}"]
         if k == 4:
-            lines += ["set wr_singlescale", "wrdata wordline.txt v(dwl0)"]
+            lines += ["set wr_singlescale", "set wr_vecnames", "wrdata wordline.txt v(dwl0)"]
         lines += ["destroy all"]
     lines += [".endc"]
     return "\n".join(lines)
@@ -358,7 +367,13 @@ def simulate(runner, name, temp, vdd, column, replica, replica_plain, probe, sen
     (runner.work / "gates.txt").rename(runner.work / f"{name}_gates.txt")
 
     spread = currents(runner, name, temp, vdd, SETS)
-    timing = readout.timing(runner.run(f"{name}_timing", temp, vdd, timing_body(trip, replica_plain)), f"{name}_timing")
+    output = runner.run(f"{name}_timing", temp, vdd, timing_body(trip, replica_plain))
+    if re.search(r"^not_at_rest\s*=", output, re.M):
+        # a wordline or SE not at rest in precharge: no read at this supply
+        if sense:
+            fail(f"{name}: a wordline or SE is not at rest in precharge")
+        return {"temp": temp, "vdd": vdd, "inoperative": "wordline or SE not at rest in precharge"}
+    timing = readout.timing(output, f"{name}_timing")
     wordline = readout.table(runner.work / "wordline.txt", "wordline")
     (runner.work / "wordline.txt").rename(runner.work / f"{name}_wordline.txt")
     rbl_end, rrbl_end = vdd - 0.15, trip

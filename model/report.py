@@ -12,12 +12,16 @@ from model.errors import SIGMAS, array_failure, bit_error, strength_threshold
 
 COLUMN_LEAKERS = 14
 
+# Probabilities under 1e-9 rest on the Gaussian tails of the kit's mismatch
+# model beyond six sigma, which no sampling here reaches; they are marked.
+VALID_PROBABILITY = 1e-9
+
 
 def conditions(simulated):
     corner = Condition(simulated["corner"])
     built = {"corner": corner}
     for name, values in simulated.items():
-        if name != "corner":
+        if name != "corner" and "inoperative" not in values:
             built[name] = Condition(values, sense=simulated["corner"])
     return built
 
@@ -48,7 +52,8 @@ def error_figures(condition, k, gap):
     array = array_failure(swings, checks, droop, gap, condition.offset_mu, condition.offset_sigma,
                           condition.noise_sigma)
     weakest = -float(strength_threshold(swings, gap - condition.offset_mu))
-    return {"ber": ber, "read_one": one, "read_zero": zero, "array": array, "weakest_sigmas": weakest}
+    return {"ber": ber, "read_one": one, "read_zero": zero, "array": array, "weakest_sigmas": weakest,
+            "valid": int(ber >= VALID_PROBABILITY)}
 
 
 def evaluate(simulated, transistor, gap):
@@ -95,7 +100,9 @@ def evaluate(simulated, transistor, gap):
     figures["sampled_sigmas"] = float(np.max(np.abs(logs - corner.read_mu)) / corner.read_sigma)
 
     # curves over the supply grid and the ends
-    curves = []
+    curves = [{"condition": name, "temp": values["temp"], "vdd": values["vdd"], "k_pass": 0, "k_final": 0,
+               "ber": 1.0, "valid": 1, "note": values["inoperative"]}
+              for name, values in simulated.items() if "inoperative" in values]
     for name, condition in built.items():
         k_pass, k_final = outcomes[name]
         row = {"condition": name, "temp": condition.temp, "vdd": condition.vdd,
@@ -112,7 +119,7 @@ def evaluate(simulated, transistor, gap):
 
 def write_curves(path, curves):
     fields = ["condition", "temp", "vdd", "k_pass", "k_final", "ber", "read_one", "read_zero", "array",
-              "weakest_sigmas"]
+              "weakest_sigmas", "valid", "note"]
     with open(path, "w", newline="") as out:
         writer = csv.DictWriter(out, fieldnames=fields, restval="")
         writer.writeheader()
