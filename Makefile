@@ -30,6 +30,7 @@ include mk/controller.mk
 include mk/column.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/plots.mk
 
 # ------------------------------------------------------------------------------
 # Netlists above the leaf cells

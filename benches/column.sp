@@ -68,9 +68,15 @@ save xdut.rwl0 xdut.xarr.xcol15.xsa.se xdut.xarr.xcol15.sao
 save xdut.xarr.xcol15.rbl xdut.xarr.xcol15.refl
 save xdut.xarr.xcol15.xc0.x1 xdut.xarr.xcol15.xc0.x2
 save xdut.xarr.xcol15.xc0.x3 xdut.xarr.xcol15.xc0.x4
+save xdut.wwl0 xdut.wwl15 xdut.rwl15 rsel0 rsel1
 
 stop when v(seq_done) > $&high18
 tran 1n $&finish 0 $&tmax uic
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata column_waves.txt clk rsel0 rsel1 cal_done cal_fail score xdut.wwl0 xdut.wwl15 xdut.rwl0 xdut.rwl15 xdut.xarr.xcol15.rbl xdut.xarr.xcol15.xsa.se xdut.xarr.xcol15.sao q15 xdut.xarr.xcol15.xc0.x1
 
 foreach name t_seq_done t_cal_done t_w0_x1 t_w0_x2 t_w0_x3 t_w0_x4 t_w1_x1 t_w1_x2 t_w1_x3 t_w1_x4 t_q0 t_q1 t_rwl1 t_se1 t_sao1 t_se0
   let $name = -1
