@@ -44,7 +44,7 @@ $(PLOTS_WAVES): $(COLUMN_INPUTS)
 # ------------------------------------------------------------------------------
 # Read access against supply
 # ------------------------------------------------------------------------------
-# Outside CI: twelve column runs, two at a time, about 25 minutes. signoff
+# Outside CI: twelve column runs, two at a time, about 20 minutes. signoff
 # exits non-zero when a read fails at a low supply, which is a result here,
 # so its status is ignored and the recorder fails instead on any run that is
 # missing from the sweep.

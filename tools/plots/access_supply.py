@@ -50,6 +50,8 @@ def main():
     figure = new_figure()
     axes = figure.subplots()
     axes.axvspan(*CORE_RANGE_V, color="0.93", zorder=0)
+    axes.text(sum(CORE_RANGE_V) / 2, 7, "specified core supply", ha="center", fontsize=6,
+              color="0.3")
     axes.axhline(LIMIT_NS, color="0.4", linewidth=0.6, linestyle="--")
     axes.text(0.502, LIMIT_NS * 1.06, "300 ns, the specification's limit at slow, 0.54 V",
               fontsize=6, color="0.3")
@@ -62,8 +64,9 @@ def main():
         read = [row for row in own if row["result"] == "read"]
         failed = [row for row in own if row["result"] != "read"]
         colour = COLOURS.get(corner, "C2")
+        setting = f"{corner}, {float(own[0]['temp']):g} C, VDD18 {own[0]['vdd18']} V"
         axes.plot([float(row["vdd"]) for row in read], [float(row["access_ns"]) for row in read],
-                  marker="o", markersize=3.5, color=colour, label=f"{corner}, read")
+                  marker="o", markersize=3.5, color=colour, label=setting)
         if failed:
             axes.plot([float(row["vdd"]) for row in failed], [top * 0.8] * len(failed),
                       linestyle="none", marker="x", markersize=6, color=colour,

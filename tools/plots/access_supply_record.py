@@ -43,7 +43,10 @@ def record(folder, corner):
     if not row["errors"]:
         row["note"] = "the run printed no error count"
     elif float(row["errors"]) != 0:
+        unprinted = [name for name in ("write_ns", "access_ns") if name not in figures]
         row["note"] = f"errors = {row['errors']}"
+        if unprinted:
+            row["note"] += f"; no {' or '.join(unprinted)} printed"
     elif not row["access_ns"]:
         row["note"] = "no access time printed"
     else:

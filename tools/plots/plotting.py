@@ -112,8 +112,8 @@ def footer(figure, text):
                 wrap=True)
 
 
+# Each trace gets its own band and is scaled to the full swing in its label.
 def stacked(axes, time_ns, traces, window):
-    """Draws each trace over its own band, scaled to its full swing."""
     inside = (time_ns >= window[0]) & (time_ns <= window[1])
     labels = []
     for row, (label, values, full_scale) in enumerate(traces):

@@ -11,7 +11,7 @@ import sys
 from plotting import (Missing, footer, measured, new_figure, printed_figures, read_waves,
                       run_name, save, stacked)
 
-WINDOW_NS = (-40.0, 260.0)
+WINDOW_NS = (-20.0, 140.0)
 PARAM = re.compile(r"^\.param (vdd|vdd18)=(\S+)$", re.MULTILINE)
 
 
@@ -37,6 +37,9 @@ def main():
         if "access_ns" not in figures or "write_ns" not in figures:
             raise Missing(f"{log} holds no access_ns or write_ns")
         edges = {"write": measured(log, "t_w1"), "read": measured(log, "t_r1")}
+        flipped = max(measured(log, f"t_w1_x{node}") for node in range(1, 5))
+        write_ns = (flipped - edges["write"]) * 1e9
+        read_ns = (measured(log, "t_q1") - edges["read"]) * 1e9
         vdd, vdd18 = supplies(folder)
         name = run_name(args.run, "column", args.corner)
     except Missing as problem:
@@ -57,15 +60,18 @@ def main():
 
     figure = new_figure()
     panels = figure.subplots(1, 2, sharey=True)
-    titles = {"write": f"Write of 1 to word 0: last node at {float(figures['write_ns']):.0f} ns",
-              "read": f"Read of 1 from word 0: Q at {float(figures['access_ns']):.0f} ns"}
+    titles = {"write": f"Write of 1 to word 0: last node at {write_ns:.0f} ns",
+              "read": f"Read of 1 from word 0: Q at {read_ns:.0f} ns"}
     for axes, cycle in zip(panels, ("write", "read")):
         stacked(axes, (time - edges[cycle]) * 1e9, traces, WINDOW_NS)
         axes.axvline(0, color="0.6", linewidth=0.5, linestyle=":")
         axes.set_title(titles[cycle])
+        axes.set_xticks(range(0, int(WINDOW_NS[1]) + 1, 40))
         axes.set_xlabel("time from the falling CLK edge (ns)")
     panels[1].tick_params(axis="y", labelleft=False)
-    figure.suptitle(f"Critical column at {args.corner}, {vdd:.2f} V core", fontsize=9)
+    figure.suptitle(f"Critical column at {args.corner}, {vdd:.2f} V core: read access "
+                    f"{float(figures['access_ns']):.0f} ns and write "
+                    f"{float(figures['write_ns']):.0f} ns, worst of 0 and 1", fontsize=8)
     footer(figure, name)
     figure.subplots_adjust(left=0.11, right=0.98, top=0.86, bottom=0.2, wspace=0.06)
     save(figure, args.out)

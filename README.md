@@ -13,6 +13,8 @@ undischarged one raises sense enable with no delay chain. A start-up
 controller on the 1.8 V side calibrates RSEL at power-up. The macro is meant
 for the always-on logic of implants and small satellites.
 
+Pins, timing and the figures at every corner are in the datasheet, `doc/datasheet.rst`.
+
 ## 1. Block diagram
 
 ```
