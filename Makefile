@@ -31,6 +31,7 @@ include mk/column.mk
 include mk/crossings.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/plots.mk
 
 # ------------------------------------------------------------------------------
 # Netlists above the leaf cells
