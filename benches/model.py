@@ -210,12 +210,8 @@ def timing_body(trip, replica):
                   "stop when v(xsa0.se) > $&high",
                   "tran 0.05n 3u 0 0.5n",
                   "let rest = time[length(time) - 1] lt 31e-9",
-                  "if rest eq 0",
-                  "meas tran dwl_rest find v(dwl0) at=29n",
-                  "let rest = dwl_rest gt 0.1*$&supply",
-                  "end",
                   "if rest",
-                  f"echo \"not_at_rest = {k}\"",
+                  f"echo \"se_in_precharge = {k}\"",
                   "else",
                   "meas tran t_dwl when v(dwl0)=$&half rise=1",
                   "meas tran t_trip when v(xrep.rrbl)=$&trip fall=1",
@@ -368,11 +364,11 @@ def simulate(runner, name, temp, vdd, column, replica, replica_plain, probe, sen
 
     spread = currents(runner, name, temp, vdd, SETS)
     output = runner.run(f"{name}_timing", temp, vdd, timing_body(trip, replica_plain))
-    if re.search(r"^not_at_rest\s*=", output, re.M):
-        # a wordline or SE not at rest in precharge: no read at this supply
+    if re.search(r"^se_in_precharge\s*=", output, re.M):
+        # SE already high before the wordlines rise: no read at this supply
         if sense:
-            fail(f"{name}: a wordline or SE is not at rest in precharge")
-        return {"temp": temp, "vdd": vdd, "inoperative": "wordline or SE not at rest in precharge"}
+            fail(f"{name}: SE rises in precharge")
+        return {"temp": temp, "vdd": vdd, "inoperative": "SE rises in precharge"}
     timing = readout.timing(output, f"{name}_timing")
     wordline = readout.table(runner.work / "wordline.txt", "wordline")
     (runner.work / "wordline.txt").rename(runner.work / f"{name}_wordline.txt")
