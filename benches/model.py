@@ -176,7 +176,8 @@ def curves_body():
 # Replica timing
 # ------------------------------------------------------------------------------
 # The dummy wordlines come from their own gates on a clock that falls at
-# 31 ns, after the precharge gate has risen. SEN carries sixteen sense
+# 31 ns, after the precharge gate has risen. A supply at which SE is high or
+# DWL0 is over half VDD before that edge gives no read. SEN carries sixteen sense
 # amplifiers. The data wordline has the same gate, so t = 0 of the model is
 # the 50% point of DWL0.
 
@@ -210,8 +211,12 @@ def timing_body(trip, replica):
                   "stop when v(xsa0.se) > $&high",
                   "tran 0.05n 3u 0 0.5n",
                   "let rest = time[length(time) - 1] lt 31e-9",
+                  "if rest eq 0",
+                  "meas tran dwl_rest find v(dwl0) at=29n",
+                  "let rest = dwl_rest gt $&half",
+                  "end",
                   "if rest",
-                  f"echo \"se_in_precharge = {k}\"",
+                  f"echo \"not_at_rest = {k}\"",
                   "else",
                   "meas tran t_dwl when v(dwl0)=$&half rise=1",
                   "meas tran t_trip when v(xrep.rrbl)=$&trip fall=1",
@@ -364,11 +369,11 @@ def simulate(runner, name, temp, vdd, column, replica, replica_plain, probe, sen
 
     spread = currents(runner, name, temp, vdd, SETS)
     output = runner.run(f"{name}_timing", temp, vdd, timing_body(trip, replica_plain))
-    if re.search(r"^se_in_precharge\s*=", output, re.M):
-        # SE already high before the wordlines rise: no read at this supply
+    if re.search(r"^not_at_rest\s*=", output, re.M):
+        # SE high, or DWL0 over half VDD, before the wordlines rise: no read
         if sense:
-            fail(f"{name}: SE rises in precharge")
-        return {"temp": temp, "vdd": vdd, "inoperative": "SE rises in precharge"}
+            fail(f"{name}: SE or a dummy wordline is not at rest in precharge")
+        return {"temp": temp, "vdd": vdd, "inoperative": "SE or DWL0 not at rest in precharge"}
     timing = readout.timing(output, f"{name}_timing")
     wordline = readout.table(runner.work / "wordline.txt", "wordline")
     (runner.work / "wordline.txt").rename(runner.work / f"{name}_wordline.txt")

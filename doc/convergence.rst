@@ -80,6 +80,21 @@ step and at the quarter were 36 and 83 s for sense_amp, 2.4 and 7.3 s for
 up_shifter and 0.4 and 0.9 s for precharge, on a machine that was running
 CI at the same time.
 
+The model testbench holds three transients of its own: the replica with its
+wordline gates and sixteen sense amplifiers on SEN, the charge run of RBL and
+RRBL, and the offset bisection of 32 sense amplifiers. The first two were run
+at typical at commit 2e332a1 with the read path extracted, as the next table
+shows. The third has the 0.25 ns step and the 200 ns runs of the sense_amp
+testbench above, whose offset it repeats on more instances.
+
+=============  ========  =========  =====================================  ==========================================
+Deck           Step      Quarter    Figures at the step                    Figures at the quarter
+=============  ========  =========  =====================================  ==========================================
+replica        0.5 ns    0.125 ns   SE after DWL0, k = 1 to 4:             SE after DWL0, k = 1 to 4:
+                                    41.99, 28.10, 23.10, 20.53 ns          42.02, 28.12, 23.11, 20.53 ns
+charge         0.1 ns    0.025 ns   RBL 6.2492 fC, RRBL 15.7351 fC         RBL 6.2500 fC, RRBL 15.7329 fC
+=============  ========  =========  =====================================  ==========================================
+
 3. Steps that were not kept
 ===========================
 

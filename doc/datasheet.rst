@@ -160,6 +160,38 @@ well inside the 64 controller clocks that the specification allows.
    :start-after: .. replica begin
    :end-before: .. replica end
 
+3.3 Start-up controller implementation
+--------------------------------------
+
+The controller is synthesised from SystemVerilog and placed and routed with
+the kit's stock OpenROAD flow on sky130_fd_sc_hd (``flow/run.sh``), with
+timing repaired at the ss 100 C 1.60 V and ff -40 C 1.95 V libraries. The
+routed block has 157 cells, 9 of them flip-flops, on a 65.2 um square die at
+39% utilisation. It is then timed with OpenSTA on the flow's extracted
+parasitics, one corner at a time, with a 5% early and late derate. The
+next table gives the figures of the controller_flow testbench run by
+``signoff sim`` at commit aadf824.
+
+=========================  ========  =====================================
+Figure                     Value     Note
+=========================  ========  =====================================
+Routing violations         0         detailed router's DRC report
+Worst slack, slow corner   0.913 ns  a hold check; setup slack 98.6 ns
+Worst slack, fast corner   0.284 ns  a hold check; setup slack 99.6 ns
+=========================  ========  =====================================
+
+Port budgets count from the CLK pin at 1 MHz. Macro inputs must settle
+200 ns before the falling edge and hold 50 ns after it, and read data is
+taken 300 ns after the falling edge, the read access limit.
+
+The controller's own testbench drives it against a behavioural macro whose
+reads pass only at a chosen k and below. It covers a first pass at k = 4, 3
+and 2, a pass only at k = 1, no pass, a failed confirmation at each
+setting, reset during the search, during the confirmation and during the
+last trial, and the user port after hand-over, and reports 0 failures. A
+reset test in Icarus drives the inputs unknown or floating around reset,
+with and without a clock, and finds no output unknown after reset.
+
 4. Electrical characteristics
 =============================
 
