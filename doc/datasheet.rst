@@ -291,8 +291,60 @@ the top.
 6. Bit-error probability
 ========================
 
-The bit-error probability against supply comes from the Python model in
-model/, and its figure is doc/plots/error_probability.png.
+The bit-error probability comes from the model in ``model/``, a Python
+package that follows the read through its equations. A precharged line of
+capacitance C falls as C dV/dt = -I(V), where I(V) is the sum of the stack
+currents on it, so RRBL reaches the XOR trip level after
+C_RRBL times the integral of dV / I_RRBL(V), and SE follows after the XOR's own
+delay. The RBL swing at SE is the fall of RBL over the same time, with the
+read cell's current scaled by its strength and the other fifteen stacks
+leaking. Both wordlines come from the same gate, so each line's current
+starts after its own stack's response to that wordline.
+
+Every parameter is simulated at the corner by the model testbench, through
+the corner's models and the cells of the run. The read, leakage, check-word
+and dummy currents against line voltage come from DC sweeps, and their
+mismatch spreads from 120, 40, 40 and 60 mismatched instances. The line
+capacitances come from a charge run on the column and replica netlists, the
+XOR trip level from a DC sweep and its delay from the replica driven by its
+own wordline gates with sixteen sense amplifiers on SEN. The offset is
+bisected on 32 mismatched sense amplifiers, and the input noise is an
+estimate from .noise, integrated over the measured integration time, since
+ngspice has no periodic noise analysis. The same testbench runs the
+transistor column of column_k.sp at the corner for the comparison.
+
+A cell's read current is lognormal and the sense amplifier's offset and
+noise are Gaussian. A read of 1 fails when the swing is under the 50 mV gap
+less the amplifier's input error, and a read of 0 fails when the droop is
+over it. The model calibrates as the controller does at each supply and
+temperature, with the check word's median cell, and keeps k_pass - 1.
+Figures under 1e-9 rest on Gaussian tails beyond six sigma, which no
+sampling here reaches, and are outside the model's valid range. The read
+current was sampled to about three sigma.
+
+The sense margin rule is applied to all 256 cells at the final setting, at
+the corner and at the four ends of the temperature and supply range, with
+calibration at any of them and the read at any other. A cell 3 sigma weak
+is read with the active dummies 2 sigma fast, and a 0 is read with them
+2 sigma slow and fifteen leaking stacks, against the 50 mV gap less the
+mean offset and 3 sigma of offset and noise. The worst margin is the
+project row sense_margin, at least 0 mV at every corner.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. model begin
+   :end-before: .. model end
+
+The next figure gives the bit-error probability of the worse stored value
+against supply at each corner's process and temperature, calibrated at each
+supply. In the specified range the read of 0 sets it, through the tail of
+the sense amplifier offset against the 50 mV gap. The read of 1 of a cell
+3 sigma weak keeps more than 100 mV of margin at every corner.
+
+.. figure:: plots/error_probability.png
+
+   Bit-error probability against core supply (model, with parameters from
+   the extracted read path and schematic cells; model testbench of the
+   sign-off run).
 
 7. Single-event behaviour
 =========================

@@ -18,7 +18,7 @@ COLUMN_INPUTS    := $(CONFIG) benches/column.sp $(wildcard benches/include/colum
                     $(wildcard netlists/*.spice) $(wildcard cells/*.spice) \
                     $(XSCHEM_NETLISTS) $(LAYOUT_GDS) $(COLUMN_COSIM_DIR)/column_driver.vvp
 
-.PHONY: plots access-supply datasheet-tables
+.PHONY: plots access-supply datasheet-tables error-probability
 
 # ------------------------------------------------------------------------------
 # Plots
@@ -69,3 +69,15 @@ access-supply: $(COLUMN_INPUTS) venv
 datasheet-tables:
 	$(HOST_PYTHON) tools/datasheet_tables.py $(SIGNOFF_RUNS) --access $(ACCESS_RECORD) \
 	    --out $(DATASHEET_TABLES)
+
+# ------------------------------------------------------------------------------
+# Model bit-error probability
+# ------------------------------------------------------------------------------
+# Drawn from the model testbench's curves of a whole signoff run of the main
+# configuration in the clone at SIGNOFF_ROOT (by default this one).
+
+SIGNOFF_ROOT ?= .
+
+error-probability: venv
+	$(PYTHON) $(PLOTS_SCRIPTS)/error_probability.py --root $(SIGNOFF_ROOT) \
+	    --out $(PLOTS_DIR)/error_probability.png

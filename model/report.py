@@ -75,6 +75,7 @@ def evaluate(simulated, transistor, gap):
     outcomes = {name: calibrate(condition, gap) for name, condition in built.items()}
     failed = [name for name in sensed if outcomes[name][1] is None]
     worst = None
+    least = {1: None, 0: None}
     for calibrated in sensed:
         k = outcomes[calibrated][1]
         if k is None:
@@ -82,12 +83,15 @@ def evaluate(simulated, transistor, gap):
         for read, condition in sensed.items():
             one, zero = margins(condition, k, gap)
             for margin, value in ((one, 1), (zero, 0)):
+                least[value] = margin if least[value] is None else min(least[value], margin)
                 if worst is None or margin < worst[0]:
                     worst = (margin, calibrated, read, value, k)
     figures["cal_fail"] = len(failed)
     figures["k_final"] = outcomes["corner"][1] if outcomes["corner"][1] is not None else 0
     if worst is not None:
         figures["margin_mv"] = 1e3 * worst[0]
+        figures["margin_one_mv"] = 1e3 * least[1]
+        figures["margin_zero_mv"] = 1e3 * least[0]
         print(f"model: worst margin reading {worst[3]} at {worst[2]}, calibrated at {worst[1]}, k = {worst[4]}")
 
     # spreads and sense errors at the corner

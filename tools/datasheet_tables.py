@@ -99,6 +99,9 @@ class Run:
         if key not in self.logs:
             path = self.run_folder(bench, where) / "run.log"
             if not path.is_file():
+                # command testbenches print into command.log
+                path = path.with_name("command.log")
+            if not path.is_file():
                 raise Missing(f"no run log {path}")
             figures = {}
             for line in path.read_text(errors="replace").splitlines():
@@ -352,6 +355,30 @@ def column_table(run):
     return per_corner(run, "column", sentence, ["column"], entries)
 
 
+def model_table(run):
+    entries = [
+        ("RBL swing at SE, k = 3, model", "mV", "model", "swing_model_mv_k3"),
+        ("RBL swing at SE, k = 3, transistor column", "mV", "model", "swing_column_mv_k3"),
+        ("Model against transistors, worst of k = 1 to 4", "%", "model", "swing_error_pct"),
+        ("Replica trip time, model against replica testbench", "%", "model", "replica_time_error_pct"),
+        ("Final setting after calibration (k)", "", "model", "k_final"),
+        ("Sense margin, worst over the range", "mV", "model", "margin_mv"),
+        ("Sense margin reading 1, weak cell and fast replica", "mV", "model", "margin_one_mv"),
+        ("Sense margin reading 0, leaking stacks and slow replica", "mV", "model", "margin_zero_mv"),
+        ("Read current spread, sigma of ln I", "", "model", "read_sigma_ln"),
+        ("Dummy current spread, sigma of ln I", "", "model", "dummy_sigma_ln"),
+        ("Sense amplifier offset, mean", "mV", "model", "offset_mean_mv"),
+        ("Sense amplifier offset, sigma", "mV", "model", "offset_sigma_mv"),
+        ("Sense amplifier input noise, estimate", "mV rms", "model", "noise_mv"),
+        ("Bit-error probability, log10", "", "model", "ber_log10"),
+        ("Any of 256 cells wrong, log10", "", "model", "array_fail_log10"),
+    ]
+    sentence = (f"The model and its block testbenches gave the figures in the next table at "
+                f"each corner ({run.label()}). The swings of the transistor column come from "
+                f"column_k.sp run inside the model testbench.")
+    return per_corner(run, "model", sentence, ["model"], entries)
+
+
 def mismatch_table(run):
     corner = run.specs["column_mismatch"]["corners"][0]
     samples = run.samples("column", corner)
@@ -524,6 +551,7 @@ def main():
         lines += macro_table(main_run)
         lines += column_table(main_run)
         lines += mismatch_table(main_run)
+        lines += model_table(main_run)
         lines += replica_table(main_run)
         lines += blocks_table(main_run)
         lines += read_path_table(read_path)
