@@ -19,6 +19,7 @@ and supply range at the corner's process, and a supply grid from 0.50 to
 
 import os
 import pathlib
+import pickle
 import re
 import subprocess
 import sys
@@ -434,6 +435,8 @@ def main():
         done[key] = name
 
     transistor = column_k(runner, ROOT)
+    with open(work / "model_parameters.pkl", "wb") as out:
+        pickle.dump({"simulated": simulated, "transistor": transistor}, out)
     figures, curves = evaluate(simulated, transistor, GAP)
     write_curves(work / "model_curves.csv", curves)
     for name, value in figures.items():
