@@ -260,9 +260,14 @@ the rest are open and stand in the pending list.
      - The check word's own spread (four-high stack) lets 10 to 15% of
        check cells read easier than a cell 3 sigma weak.
      - minor
-     - Open. The model's margin over the 256 cells with the check word's
-       spread is not built yet.
-     - column_mismatch at slow (50 samples).
+     - Closed by the model. The check word's median cell passes at k = 4,
+       the first setting tried, at every corner, end of the range and
+       supply from 0.50 to 0.70 V, so no check cell can move the final
+       setting above k = 3, and the margin rule over the 256 cells holds
+       at k = 3 (7.0 mV at weak_nmos, 13.6 to 26.5 mV elsewhere; model
+       testbench, commits ed960da and 02915be).
+     - column_mismatch at slow (50 samples); model testbench (row
+       sense_margin) at every corner.
    * - R29
      - At weak_nmos the SE inverter's off PMOS lifts SE in precharge, and
        the reset PMOS gated at VDD leak into DA and DB.
@@ -282,3 +287,30 @@ the rest are open and stand in the pending list.
      - Recorded: the gates are core-supply gates, and a 1.8 V gate keeps
        their NMOS hard on in precharge.
      - macro bench.
+   * - R32
+     - Read access under mismatch is not a row; only the nominal run at
+       slow is held to 300 ns.
+     - major
+     - Open. In the 50 mismatch samples of the column bench at slow, read
+       access reached 333 ns and 5 samples were over 300 ns, all reading
+       without error (clean-clone run of 85fe341). Listed in the pending
+       list.
+     - column_mismatch at slow (50 samples), access_ns.
+   * - R33
+     - At weak_nmos the sense amplifier offset is not sampled.
+     - major
+     - Open. The model testbench finds a sigma of 14.0 mV at weak_nmos
+       against about 6 mV at typical and slow, a bit-error probability of
+       2e-4 for a read of 0 and a 54% chance of one wrong cell in 256
+       (design failure 19). Listed in the pending list.
+     - model testbench at every corner (32 amplifiers).
+   * - R34
+     - The wordline gate's 1 um NMOS holds a deselected-by-clock wordline
+       against two 4 um LVT PMOS.
+     - minor
+     - At weak_nmos in precharge, a dummy wordline whose select is low
+       rests at 0.17 V at 0.54 V and at 0.40 V at 0.50 V, where SE then
+       rises in precharge and no read is made. The specified range starts
+       at 0.54 V, where the read holds.
+     - model testbench, replica timing at each supply.
+

@@ -406,3 +406,58 @@ Fix
    that a narrower tail (8 um, 50.5 ns) or a wider SE inverter (2.5 um,
    54.0 ns, from its added load on SEN) would not.
 
+
+18. Model swing at weak_nmos
+============================
+
+Case
+   The model's RBL swing at SE is within 0.7 to 9.2% of the transistor
+   column at typical, slow, fast and weak_pmos, and 15.1% over it at
+   weak_nmos with four active dummies (136.6 mV against 118.6 mV), against
+   15% (model testbench run by signoff sim, extracted read path, commit
+   ed960da, and 02915be for weak_nmos).
+
+Cause
+   Not found yet. At weak_nmos the model's time for RRBL to reach the XOR
+   trip level is 12 to 16% short of the replica testbench at every k, in
+   proportion to 1/k, while the cell's swing is as much too large. Both
+   point to a stack current in the transient some 15% under its DC value
+   at fs and 70 C, where the XOR trips only 100 mV under VDD and the
+   wordlines rise in about 15 ns. The wordline lag, the line capacitances
+   and the idle and sleeping stacks are in the model, and the same model
+   is within 3% of the replica timing at typical and slow.
+
+Attempts
+   One: the first model, with the wordline lag taken from the DC gate
+   response of each stack and the wordline waveform. No second attempt was
+   made.
+
+Fix
+   None yet; the row stays in the pending list with its figure.
+
+19. Sense amplifier offset at weak_nmos
+=======================================
+
+Case
+   The sense_offset row samples the offset at typical and slow only (3
+   sigma 14.7 and 13.4 mV). The model testbench bisects 32 mismatched
+   amplifiers at every corner and at the ends of the range. At weak_nmos
+   (fs, 0.54 V, 70 C) the sigma is 14.0 mV, with single amplifiers at
+   -39.5 and +26.1 mV, against 6.2 mV at typical and 6.0 mV at slow. At
+   the same process and 0 C it is about 7 mV.
+
+Cause
+   Not measured on its own. At fs and 70 C the off LVT PMOS leak about as
+   much as the slow NMOS pair draws: the 0.42 um reset devices on DA and
+   DB and the input PMOS of the NOR latch add mismatched leakage currents
+   to the integrating nodes (design review R29). The integration takes
+   14.5 ns there against 4.2 ns at typical, so the leakage acts for longer.
+
+Attempts
+   None in this design; it was found by the model testbench.
+
+Fix
+   None yet. The sense margin rule still holds at weak_nmos by 7 mV, but
+   the model gives a bit-error probability of 2e-4 for a read of 0 there
+   and a 54% chance that one of the 256 cells reads wrong. The item stands
+   in the pending list.

@@ -131,8 +131,8 @@ clocks and core current:
 make macro
 ```
 
-The tests (netlist structure, generated netlists up to date, controller in
-Icarus) run with:
+The tests (netlist structure, generated netlists up to date, the controller
+harness in Icarus, the model's known answers and bad inputs) run with:
 
 ```
 make test
@@ -149,6 +149,12 @@ below.
 | `make layout` | draws the four read-path leaves into `build/gds/` |
 | `make layout-png` | redraws `doc/read_path_layout.png` from that GDS |
 | `make -j4 -k crossings` | the block benches at the crossings of the ranges, outside CI |
+| `make controller-bench`, `make controller-reset` | the controller's self-checking bench and its reset test in Icarus |
+| `make controller-flow` | the controller through the stock OpenROAD flow for sky130hd, timed at slow and fast |
+| `make plots` | the read, write and calibration waveforms and the access plot of the datasheet |
+| `make access-supply` | read access against supply at typical and slow, into `doc/records/`, outside CI (about 20 min) |
+| `make error-probability SIGNOFF_ROOT=DIR` | the model's bit-error plot from the signoff run in the clone at DIR |
+| `make datasheet-tables SIGNOFF_RUNS="..."` | the datasheet's tables from a signoff run of both configurations |
 
 ## 4. Sign-off
 
@@ -171,10 +177,13 @@ are listed, each with its reason, in `signoff/pending`, which CI prints.
 | `netlists/` | column, replica, array and top levels, written by `tools/gen_netlists.py` |
 | `layout/` | Magic script of the drawn read path and the script of its picture |
 | `rtl/` | start-up controller |
-| `benches/` | ngspice benches, their d_cosim drivers, the calibration cross-check and the crossings configuration |
+| `flow/` | OpenROAD flow script, configuration, constraints and corner timing of the controller |
+| `model/` | Python model of bitline swing, bit-error probability and the sense margin rule |
+| `benches/` | ngspice benches, their d_cosim drivers, the controller's Icarus benches, the model's block benches, the calibration cross-check and the crossings configuration |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | design review, design failures, convergence runs, crossings and the layout picture |
+| `doc/` | datasheet, design review, design failures, convergence runs, crossings, plots and records |
 | `tests/` | tests, planted faults and test inputs |
+| `tools/` | netlist generator, datasheet table generator and plot scripts |
 
 ## 6. Run times
 
