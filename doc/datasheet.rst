@@ -334,11 +334,16 @@ project row sense_margin, at least 0 mV at every corner.
    :start-after: .. model begin
    :end-before: .. model end
 
-The next figure gives the bit-error probability of the worse stored value
-against supply at each corner's process and temperature, calibrated at each
-supply. In the specified range the read of 0 sets it, through the tail of
-the sense amplifier offset against the 50 mV gap. The read of 1 of a cell
-3 sigma weak keeps more than 100 mV of margin at every corner.
+The next figure gives the bit-error probability of a data cell's worse
+stored value against supply at each corner's process and temperature,
+calibrated at each supply. The supply points keep the offset and noise of
+the corner's own supply, so the curves follow the currents alone. In the
+specified range the read of 0 sets the probability, through the tail of the
+sense amplifier offset against the 50 mV gap, and at weak_nmos, where the
+offset sigma is 14 mV, it is about 2e-4. Word 15, the check word, is also a
+user word. Its read stacks are weakened for calibration, so at weak_nmos it
+is the word most likely to read wrong, and it sets most of the chance that
+one of the 256 cells reads wrong there (design review R33).
 
 .. figure:: plots/error_probability.png
 

@@ -301,8 +301,9 @@ the rest are open and stand in the pending list.
      - major
      - Open. The model testbench finds a sigma of 14.0 mV at weak_nmos
        against about 6 mV at typical and slow, a bit-error probability of
-       2e-4 for a read of 0 and a 54% chance of one wrong cell in 256
-       (design failure 19). Listed in the pending list.
+       2e-4 for a read of 0 and a 54% chance of one wrong cell in 256,
+       nearly all of it in word 15, the weakened check word, which is also
+       a user word (design failure 19). Listed in the pending list.
      - model testbench at every corner (32 amplifiers).
    * - R34
      - The wordline gate's 1 um NMOS holds a deselected-by-clock wordline

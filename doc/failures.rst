@@ -459,5 +459,10 @@ Attempts
 Fix
    None yet. The sense margin rule still holds at weak_nmos by 7 mV, but
    the model gives a bit-error probability of 2e-4 for a read of 0 there
-   and a 54% chance that one of the 256 cells reads wrong. The item stands
-   in the pending list.
+   and a 54% chance that one of the 256 cells reads wrong. Nearly all of
+   that chance is word 15, the check word, whose read stacks are weakened
+   for calibration: its median cell swings 75 mV at k = 3 there against
+   160 mV for a data cell, so a column whose amplifier sits 25 mV off loses
+   it. Counting word 15's cells as data cells, the chance is 0.18%, and
+   with the 6 mV sigma of typical it is 2.7%. The item stands in the
+   pending list.

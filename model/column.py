@@ -71,7 +71,7 @@ def integrated_noise(frequency, density, integration):
 class Condition:
     """Parameters of the column and replica at one temperature and supply."""
 
-    def __init__(self, simulated, sense=None):
+    def __init__(self, simulated, sense=None, own_sense=True):
         curves = simulated["curves"]
         self.temp = simulated["temp"]
         self.vdd = simulated["vdd"]
@@ -110,7 +110,7 @@ class Condition:
         self.off_scale = float(np.mean(spread["off"]) / nominal["off"])
         self.read_samples = np.asarray(spread["read"]) / nominal["read"]
 
-        source = simulated if "offsets" in simulated else sense
+        source = simulated if own_sense and "offsets" in simulated else sense
         if source is None:
             raise ValueError("no sense amplifier offset for this condition")
         offsets = np.asarray(source["offsets"], float)
@@ -120,7 +120,7 @@ class Condition:
         noise = source["noise"]
         self.noise_sigma = integrated_noise(noise["frequency"], noise["inoise_spectrum"], self.integration)
         self.sense_sigma = float(np.hypot(self.offset_sigma, self.noise_sigma))
-        self.offset_own = "offsets" in simulated
+        self.offset_own = source is simulated
 
     # --------------------------------------------------------------------------
     # Replica

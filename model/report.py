@@ -22,7 +22,10 @@ def conditions(simulated):
     built = {"corner": corner}
     for name, values in simulated.items():
         if name != "corner" and "inoperative" not in values:
-            built[name] = Condition(values, sense=simulated["corner"])
+            # the supply grid keeps the corner's own offset and noise, so
+            # that its curve follows the currents alone
+            built[name] = Condition(values, sense=simulated["corner"],
+                                    own_sense=not name.startswith("supply_"))
     return built
 
 
