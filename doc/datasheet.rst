@@ -416,4 +416,5 @@ Target                       Output
 ``make plots``               the column run at typical and the three plots
 ``make access-supply``       twelve column runs, their record and the plot of section 5
 ``make layout-png``          the picture of section 9
+``make error-probability``   the model's plot of section 6, from a signoff run
 ===========================  ===========================================================

@@ -314,4 +314,15 @@ the rest are open and stand in the pending list.
        rises in precharge and no read is made. The specified range starts
        at 0.54 V, where the read holds.
      - model testbench, replica timing at each supply.
+   * - R35
+     - The cells' netlist of the main configuration defines up_shifter more
+       than once, and ngspice keeps the first definition.
+     - note
+     - The first is the extracted up_shifter, so the WWL drivers' level
+       shifters also simulate as the drawn cell, with its wiring
+       capacitance. It passes LVS against the schematic, so the circuit is
+       the same; the crossings record calls the copies identical only where
+       nothing is extracted.
+     - every testbench of the main configuration (ngspice warning
+       "redefinition of .subckt up_shifter, ignored").
 
