@@ -343,13 +343,16 @@ sense amplifier offset against the 50 mV gap, and at weak_nmos, where the
 offset sigma is 14 mV, it is about 2e-4. Word 15, the check word, is also a
 user word. Its read stacks are weakened for calibration, so at weak_nmos it
 is the word most likely to read wrong, and it sets most of the chance that
-one of the 256 cells reads wrong there (design review R33).
+one of the 256 cells reads wrong there (design review R33). At 0.50 V,
+below the specified range, the weak_nmos point is drawn at 1: a dummy
+wordline rests above half VDD in precharge there, and no read is made
+(design review R34).
 
 .. figure:: plots/error_probability.png
 
    Bit-error probability against core supply (model, with parameters from
    the extracted read path and schematic cells; model testbench of the
-   sign-off run).
+   clean-clone sign-off run of commit 5a179b3).
 
 7. Single-event behaviour
 =========================
