@@ -169,8 +169,8 @@ timing repaired at the ss 100 C 1.60 V and ff -40 C 1.95 V libraries. The
 routed block has 157 cells, 9 of them flip-flops, on a 65.2 um square die at
 39% utilisation. It is then timed with OpenSTA on the flow's extracted
 parasitics, one corner at a time, with a 5% early and late derate. The
-next table gives the figures of the controller_flow testbench run by
-``signoff sim`` at commit aadf824.
+next table gives the figures of the controller_flow testbench in the
+clean-clone sign-off run of commit 5a179b3.
 
 =========================  ========  =====================================
 Figure                     Value     Note

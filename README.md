@@ -6,7 +6,7 @@ a DICE latch, so a particle strike on any one storage node is undone by the
 other three, and it is read through a decoupled two-transistor buffer so that
 a read never disturbs the cell. Writes go through four access devices under a
 write wordline that a bootstrap on a MIM capacitor lifts to 1.68 times VDD
-(boost bench at typical, schematic, clean-clone run of 85fe341). Sense timing
+(boost bench at typical, schematic, clean-clone run of 5a179b3). Sense timing
 comes from a worst-case replica column: one to four active dummies, chosen by
 RSEL, discharge a replica line, and an XOR of that line against a second,
 undischarged one raises sense enable with no delay chain. A start-up
@@ -52,9 +52,9 @@ simulates those four leaves as extracted netlists (capacitance only).
 ## 2. Results
 
 The tables below are the `spec/table.md` files of the two `signoff run`s that
-`.ci/run` made in a clean clone of commit 85fe341, with an empty HOME, in
-75 minutes on 8 cores. Only the documents, the wording of the pending
-list and two comments in `cells/sense_amp.spice` have changed since.
+`.ci/run` made in a clean clone of commit 5a179b3, with an empty HOME, in
+103 minutes on 8 cores. Only documents, plots and the datasheet's tables
+have changed since.
 
 The first table is the main configuration, `signoff/indigo_latch.toml`. In
 every one of its benches the four drawn leaves of the read path (precharge,
@@ -64,7 +64,10 @@ boost, write path and the kit's buffers) is its schematic with junction areas
 and estimated wire loads. The tool's status column says "on the schematic"
 because each bench holds schematic blocks, so read access, the sense and SE
 figures and the RBL swings come from the extracted read path, and write,
-upset, leakage and boost figures from the schematic. "Worst" is the worst
+upset, leakage and boost figures from the schematic. The model rows come
+from the Python model in `model/`, whose parameters the model testbench
+simulates at each corner on the same netlists, and the controller rows from
+Icarus and from the OpenROAD flow of the routed controller. "Worst" is the worst
 value over the corners and mismatch samples that the row names, and "Where"
 is the run that gave it.
 
@@ -79,12 +82,12 @@ is the run that gave it.
 | Boosted write, clock to the last of the four storage nodes flipped | at most 500 | 293.69 | ns | slow sample 12 | 211.44 | 293.69 | met on the schematic |
 | 70 ps, plus or minus 75 uA on any single storage node, hold and read | at most 0 | 0 | cells | typical | 0 | 0 | met on the schematic |
 | Array standby leakage | at most 1 | 72.898 | uA | fast | 72.898 | 72.898 | missed on the schematic (stretch) |
-| Model bitline swing at sense enable against the transistors | at most 15 |  | % |  |  |  | not measured |
-| Self-checking controller bench around the macro model | at most 0 |  | checks |  |  |  | not measured |
-| Unknown controller outputs after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Routing violations of the controller layout | at most 0 |  | markers |  |  |  | not measured |
-| Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model bitline swing at sense enable against the transistors | at most 15 | 15.118 | % | weak_nmos | 0.71209 | 15.118 | missed on the schematic |
+| Self-checking controller bench around the macro model | at most 0 | 0 | checks | typical | 0 | 0 | met |
+| Unknown controller outputs after reset, in Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
+| Routing violations of the controller layout | at most 0 | 0 | markers | typical | 0 | 0 | met |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.913 | ns | typical | 0.913 | 0.913 | met |
+| Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.284 | ns | typical | 0.284 | 0.284 | met |
 | Critical-column calibration, scored writes and reads, every corner | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | RBL swing at SE with three active dummies; VREF gap of 50 mV plus 3 sigma of offset | at least 65 | 143.26 | mV | weak_nmos | 143.26 | 554.71 | met on the schematic |
 | Weak-cell reads calibrated at one corner of the temperature and supply range and read at the opposite one, four ways | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
@@ -96,6 +99,7 @@ is the run that gave it.
 | Array standby leakage at every corner, printed only | at most 1 | 143.41 | uA | weak_nmos | 0.0063941 | 143.41 | missed on the schematic (stretch) |
 | VBST droop from the boost peak to the end of the access phase | at most 10 | 0.58757 | % of VDD | weak_nmos | 0.0002963 | 0.58757 | met on the schematic |
 | Smallest over largest RRBL drop at the SE trip, 0 and 70 C, 0.54 and 0.66 V; one calibration step buys 0.75 | at least 0.75 | 0.42002 |  | weak_nmos | 0.42002 | 0.80648 | missed on the schematic |
+| Model sense margin of a 3-sigma weak cell, fast replica and 3-sigma sense error, calibrated and read at any end of the temperature and supply range | at least 0 | 7.0474 | mV | weak_nmos | 7.0474 | 26.471 | met on the schematic |
 
 The second table is the drawn read path, `signoff/indigo_latch_read_path.toml`,
 whose figures all come from the extracted leaves. All four leaves have zero
@@ -117,9 +121,15 @@ In the same run the whole macro wrote and read the checkerboard and its
 inverse with zero errors at all five corners and calibrated in 9 clocks, and
 the calibration chose three active dummies (k = 3) at every corner. Read
 access in the critical column was 41 ns at typical, 238 ns at weak_pmos and
-276 ns at slow. The core current at typical, 2.94 uA against 3 uA, was
-2.53 uA before the read path was drawn and the sense amplifier widened
-(macro bench at typical, an earlier run).
+276 ns at slow. The model agrees with the transistor column within 0.7 to
+9.2% at four corners and misses by 0.1 point at weak_nmos (15.1%). Its sense
+margin rule holds at every corner, by 7.0 mV at weak_nmos, but it also finds
+a sense amplifier offset sigma of 14 mV there, which the offset row does not
+sample, and a 54% chance that one of the 256 cells, nearly always in the
+weakened check word, reads wrong (design review R33). All three planted
+faults were caught: the DICE gate slip by the upset row, the minimum-width
+read stack by the sense margin row at weak_nmos, and the skipped
+confirmation by the controller bench.
 
 ## 3. Use
 
@@ -204,8 +214,13 @@ so each run's CPU time is within a few percent of its wall time.
 | boost, each of five corners | 5.5 us | 0.1 to 2.6 min |
 | sense_amp, each corner and each of 40 samples | eleven runs of 200 ns | 0.4 to 1.0 min |
 | sense_xor, each of five corners | five runs of 400 ns | 0.3 to 0.5 min |
-| whole `.ci/run`: build, tests, both configurations with their planted faults | | 75 min |
+| model, each of five corners | block decks at eleven conditions and one column_k run | 9 to 12 min |
+| controller_bench, controller_reset | Icarus | a few seconds |
+| controller_flow | OpenROAD flow and two timing sessions | about 1.5 min |
+| whole `.ci/run`: build, tests, both configurations with their planted faults | | 103 min |
 
-The five macro corners run side by side from the start and set the length of
-the whole run; the other runs fill the remaining three cores. The drawn
+The five macro corners run side by side from the start and the other runs
+fill the remaining three cores. The planted faults run after the rows: the
+read-stack fault repeats the model testbench at every corner, which adds
+about 20 minutes at the end of the run. The drawn
 read-path configuration takes about a minute.
