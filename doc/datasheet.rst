@@ -322,6 +322,13 @@ Figures under 1e-9 rest on Gaussian tails beyond six sigma, which no
 sampling here reaches, and are outside the model's valid range. The read
 current was sampled to about three sigma.
 
+A calibration record over the whole range would be too long for the
+transistor benches, so it comes from the model. At every corner, at the four
+ends of the temperature and supply range and at every supply from 0.50 to
+0.70 V, the check word passes at k = 4, the first setting tried, and the
+final setting is k = 3. The one exception is weak_nmos at 0.50 V, below
+the specified range, where no read is made (design review R34).
+
 The sense margin rule is applied to all 256 cells at the final setting, at
 the corner and at the four ends of the temperature and supply range, with
 calibration at any of them and the read at any other. A cell 3 sigma weak
