@@ -44,6 +44,7 @@ OFF_CELLS   = 20
 AMPLIFIERS  = 32
 
 GAP         = 0.05
+RBL_RAMP    = 0.15
 ENDS        = [(0, 0.54), (0, 0.66), (70, 0.54), (70, 0.66)]
 SUPPLIES    = [0.50, 0.54, 0.58, 0.62, 0.66, 0.70]
 OPTIONS     = "method=gear reltol=2e-3"
@@ -83,9 +84,12 @@ class Runner:
         self.cells = cells
 
     def run(self, name, temp, vdd, body, mismatch=False, klu=True):
+        return self.ngspice(name, f"* {name}\n" + condition_header(self.header, temp, vdd, mismatch, klu)
+                            + f".include {self.cells}\n" + body + "\n.end\n")
+
+    def ngspice(self, name, text):
         deck = self.work / f"{name}.sp"
-        deck.write_text(f"* {name}\n" + condition_header(self.header, temp, vdd, mismatch, klu)
-                        + f".include {self.cells}\n" + body + "\n.end\n")
+        deck.write_text(text)
         log = self.work / f"{name}.log"
         with open(log, "w") as out:
             status = subprocess.run(["ngspice", "-b", str(deck)], stdout=out,
@@ -344,15 +348,8 @@ def column_k(runner, root):
             text = text.replace(include, str(copy))
         return text
 
-    deck = runner.work / "column_k.sp"
-    deck.write_text(runner.header + f".include {runner.cells}\n" + resolved(root / "benches" / "column_k.sp"))
-    log = runner.work / "column_k.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT,
-                                cwd=runner.work).returncode
-    text = log.read_text()
-    if status != 0 or re.search(r"^\s*(Error|ERROR)\s*:", text, re.M):
-        fail(f"ngspice failed in column_k; see {log}")
+    text = runner.ngspice("column_k", runner.header + f".include {runner.cells}\n"
+                          + resolved(root / "benches" / "column_k.sp"))
     return {k: readout.figure(text, f"swing_mv_k{k}", "column_k") / 1e3 for k in (1, 2, 3, 4)}
 
 
@@ -378,13 +375,13 @@ def simulate(runner, name, temp, vdd, column, replica, replica_plain, probe, sen
     timing = readout.timing(output, f"{name}_timing")
     wordline = readout.table(runner.work / "wordline.txt", "wordline")
     (runner.work / "wordline.txt").rename(runner.work / f"{name}_wordline.txt")
-    rbl_end, rrbl_end = vdd - 0.15, trip
+    rbl_end, rrbl_end = vdd - RBL_RAMP, trip
     charges = readout.prints(runner.run(f"{name}_charge", temp, vdd,
                                         charge_body(rbl_end, rrbl_end, column, replica)), f"{name}_charge")
     parameters = {
         "temp": temp, "vdd": vdd, "trip": trip, "curves": curves, "spread": spread,
         "timing": timing, "gates": gates, "wordline": wordline,
-        "c_rbl": charges["q_rbl"] / 0.15,
+        "c_rbl": charges["q_rbl"] / RBL_RAMP,
         "c_rrbl": charges["q_rrbl"] / (vdd - trip),
     }
     if sense:
