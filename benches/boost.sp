@@ -75,22 +75,22 @@ XWD12 datal wren wbl12 wblb12 vdd 0 write_driver
 XWD13 datal wren wbl13 wblb13 vdd 0 write_driver
 XWD14 datal wren wbl14 wblb14 vdd 0 write_driver
 XWD15 datal wren wbl15 wblb15 vdd 0 write_driver
-XC0  wbl0  wblb0  wwl0 0 rbl0  vdd 0 dice_cell
-XC1  wbl1  wblb1  wwl0 0 rbl1  vdd 0 dice_cell
-XC2  wbl2  wblb2  wwl0 0 rbl2  vdd 0 dice_cell
-XC3  wbl3  wblb3  wwl0 0 rbl3  vdd 0 dice_cell
-XC4  wbl4  wblb4  wwl0 0 rbl4  vdd 0 dice_cell
-XC5  wbl5  wblb5  wwl0 0 rbl5  vdd 0 dice_cell
-XC6  wbl6  wblb6  wwl0 0 rbl6  vdd 0 dice_cell
-XC7  wbl7  wblb7  wwl0 0 rbl7  vdd 0 dice_cell
-XC8  wbl8  wblb8  wwl0 0 rbl8  vdd 0 dice_cell
-XC9  wbl9  wblb9  wwl0 0 rbl9  vdd 0 dice_cell
-XC10 wbl10 wblb10 wwl0 0 rbl10 vdd 0 dice_cell
-XC11 wbl11 wblb11 wwl0 0 rbl11 vdd 0 dice_cell
-XC12 wbl12 wblb12 wwl0 0 rbl12 vdd 0 dice_cell
-XC13 wbl13 wblb13 wwl0 0 rbl13 vdd 0 dice_cell
-XC14 wbl14 wblb14 wwl0 0 rbl14 vdd 0 dice_cell
-XC15 wbl15 wblb15 wwl0 0 rbl15 vdd 0 dice_cell
+XC0  wbl0  wblb0  wwl0 0 rbl0  vdd 0 vdd18 dice_cell
+XC1  wbl1  wblb1  wwl0 0 rbl1  vdd 0 vdd18 dice_cell
+XC2  wbl2  wblb2  wwl0 0 rbl2  vdd 0 vdd18 dice_cell
+XC3  wbl3  wblb3  wwl0 0 rbl3  vdd 0 vdd18 dice_cell
+XC4  wbl4  wblb4  wwl0 0 rbl4  vdd 0 vdd18 dice_cell
+XC5  wbl5  wblb5  wwl0 0 rbl5  vdd 0 vdd18 dice_cell
+XC6  wbl6  wblb6  wwl0 0 rbl6  vdd 0 vdd18 dice_cell
+XC7  wbl7  wblb7  wwl0 0 rbl7  vdd 0 vdd18 dice_cell
+XC8  wbl8  wblb8  wwl0 0 rbl8  vdd 0 vdd18 dice_cell
+XC9  wbl9  wblb9  wwl0 0 rbl9  vdd 0 vdd18 dice_cell
+XC10 wbl10 wblb10 wwl0 0 rbl10 vdd 0 vdd18 dice_cell
+XC11 wbl11 wblb11 wwl0 0 rbl11 vdd 0 vdd18 dice_cell
+XC12 wbl12 wblb12 wwl0 0 rbl12 vdd 0 vdd18 dice_cell
+XC13 wbl13 wblb13 wwl0 0 rbl13 vdd 0 vdd18 dice_cell
+XC14 wbl14 wblb14 wwl0 0 rbl14 vdd 0 vdd18 dice_cell
+XC15 wbl15 wblb15 wwl0 0 rbl15 vdd 0 vdd18 dice_cell
 
 * ------------------------------------------------------------------------------
 * Run and measures

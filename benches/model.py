@@ -126,12 +126,13 @@ def storage(instance, value):
 
 def currents_body(kind):
     subckt, rwl, value, count = SETS[kind]
-    lines = ["vvdd vdd 0 {vdd}", "vrwl rwl 0 {vdd}", "vline line 0 {vdd-0.05}", "vz z 0 0"]
+    lines = ["vvdd vdd 0 {vdd}", "vvdd18 vdd18 0 {vdd18}", "vrwl rwl 0 {vdd}",
+             "vline line 0 {vdd-0.05}", "vz z 0 0"]
     for i in range(count):
         if value is None:
             lines.append(f"x{i} {rwl} n{i} vdd 0 {subckt}")
         else:
-            lines += [f"x{i} z z z {rwl} n{i} vdd 0 {subckt}", storage(f"x{i}", value)]
+            lines += [f"x{i} z z z {rwl} n{i} vdd 0 vdd18 {subckt}", storage(f"x{i}", value)]
         lines.append(f"vm{i} line n{i} 0")
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"print i(vm{i})" for i in range(count)]
@@ -160,10 +161,10 @@ def curves_body():
     return "\n".join([
         "vvdd vdd 0 {vdd}", "vvdd18 vdd18 0 {vdd18}", "vrwl rwl 0 {vdd}",
         "vline line 0 {vdd}", "vz z 0 0",
-        "xr z z z rwl nr vdd 0 dice_cell", "vmr line nr 0", storage("xr", 1),
-        "xc z z z rwl nc vdd 0 dice_check", "vmc line nc 0", storage("xc", 1),
-        "xl z z z z nl vdd 0 dice_cell", "vml line nl 0", storage("xl", 1),
-        "xo z z z rwl no vdd 0 dice_cell", "vmo line no 0", storage("xo", 0),
+        "xr z z z rwl nr vdd 0 vdd18 dice_cell", "vmr line nr 0", storage("xr", 1),
+        "xc z z z rwl nc vdd 0 vdd18 dice_check", "vmc line nc 0", storage("xc", 1),
+        "xl z z z z nl vdd 0 vdd18 dice_cell", "vml line nl 0", storage("xl", 1),
+        "xo z z z rwl no vdd 0 vdd18 dice_cell", "vmo line no 0", storage("xo", 0),
         "xd rwl nd vdd 0 replica_active", "vmd line nd 0",
         "xa z na vdd 0 replica_active", "vma line na 0",
         "xs z ns vdd 0 replica_sleep", "vms line ns 0",

@@ -1,5 +1,5 @@
 * ==============================================================================
-* standby.sp : idle array leakage from the core supply
+* standby.sp : idle array leakage from the core supply and the cell wells
 * ==============================================================================
 
 .param tramp = 1u
@@ -12,10 +12,14 @@
 * are held at VDD as between accesses. A DICE cell that only powers up would
 * be left balanced at its symmetric point by a simulator, which no real cell
 * is, so every cell is written. The write wordlines are pulsed to VDD18 from
-* the bench; the boost is not part of this bench.
+* the bench; the boost is not part of this bench. The cells' PMOS wells
+* have their own source at the VDD18 level (VDD18 in the macro), so the bench
+* prints the core current, the well current and their sum, which the rows
+* judge.
 
 VVDD   vdd   0 PWL(0 0 {tramp} {vdd})
 VVDD18 vdd18 0 PWL(0 0 {tramp} {vdd18})
+VVNW   vnw   0 PWL(0 0 {tramp} {vdd18})
 VVREF  vref  0 PWL(0 0 {tramp} {vdd-0.05})
 VVDDB  vddb  0 PWL(0 0 {tramp} {vdd})
 VLOW   low   0 0
@@ -70,7 +74,7 @@ XARR deven dodd deven dodd deven dodd deven dodd deven dodd deven dodd deven dod
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ idle idle idle idle vdd vdd18 0 array
++ idle idle idle idle vdd vdd18 vnw 0 array
 
 * ------------------------------------------------------------------------------
 * Run and figures
@@ -80,10 +84,15 @@ XARR deven dodd deven dodd deven dodd deven dodd deven dodd deven dodd deven dod
 
 .control
 set num_threads=1
-save i(vvdd)
+save i(vvdd) i(vvnw)
 run
-meas tran i_array avg i(vvdd) from=4u to=5u
-let array_ua = -i_array*1e6
+meas tran i_core avg i(vvdd) from=4u to=5u
+meas tran i_well avg i(vvnw) from=4u to=5u
+let core_ua = -i_core*1e6
+let well_ua = -i_well*1e6
+let array_ua = core_ua + well_ua
+echo "core_ua = $&core_ua"
+echo "well_ua = $&well_ua"
 echo "array_ua = $&array_ua"
 .endc
 

@@ -2,16 +2,18 @@
 * dice_check.spice : check-word DICE cell with a weakened read stack
 * ==============================================================================
 
-.subckt dice_check WBL WBLB WWL RWL RBL VDD VSS
+.subckt dice_check WBL WBLB WWL RWL RBL VDD VSS VNW
+
+* PMOS wells on VNW, tied to VDD18 as in dice_cell
 
 * storage, as in dice_cell
-XMP1 X1 X4 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1 X1 X4 VDD VNW sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN1 X1 X2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
-XMP2 X2 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 X2 X1 VDD VNW sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN2 X2 X3 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
-XMP3 X3 X2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP3 X3 X2 VDD VNW sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN3 X3 X4 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
-XMP4 X4 X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP4 X4 X3 VDD VNW sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN4 X4 X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
 
 * write access, as in dice_cell

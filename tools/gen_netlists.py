@@ -58,12 +58,12 @@ def column():
     lines.append(".subckt column D WREN PCH_N SEN VREF Q")
     lines.append(f"+ {ports('RWL', WORDS)}")
     lines.append(f"+ {ports('WWL', WORDS)}")
-    lines.append("+ VDD VDD18 VSS")
+    lines.append("+ VDD VDD18 VNW VSS")
     lines.append("")
-    lines.append("* cells")
+    lines.append("* cells, their PMOS wells on VNW (VDD18 in the macro)")
     for word in range(WORDS):
         cell = "dice_check" if word == CHECK_WORD else "dice_cell"
-        lines.append(f"XC{word:<2d} WBL WBLB WWL{word:<2d} RWL{word:<2d} RBL VDD VSS {cell}")
+        lines.append(f"XC{word:<2d} WBL WBLB WWL{word:<2d} RWL{word:<2d} RBL VDD VSS VNW {cell}")
     lines.append("")
     lines.append("* periphery")
     lines.append("XWD D WREN WBL WBLB VDD VSS write_driver")
@@ -139,7 +139,7 @@ def array(columns):
     lines.append(f".subckt {name} {ports('D', BITS)} WREN PCH_N VREF {ports('Q', BITS)}")
     lines.append(f"+ {ports('RWL', WORDS)}")
     lines.append(f"+ {ports('WWL', WORDS)}")
-    lines.append("+ DWL0 DWL1 DWL2 DWL3 VDD VDD18 VSS")
+    lines.append("+ DWL0 DWL1 DWL2 DWL3 VDD VDD18 VNW VSS")
     lines.append("")
     lines.append("* replica and sense enable")
     lines.append("XREP DWL0 DWL1 DWL2 DWL3 PCH_N SEN VDD VSS replica")
@@ -147,7 +147,7 @@ def array(columns):
     lines.append("* data columns")
     for bit in columns:
         lines.append(f"XCOL{bit:<2d} D{bit} WREN PCH_N SEN VREF Q{bit} {ports('RWL', WORDS)} "
-                     f"{ports('WWL', WORDS)} VDD VDD18 VSS column")
+                     f"{ports('WWL', WORDS)} VDD VDD18 VNW VSS column")
     lines.append("")
     missing = [bit for bit in range(BITS) if bit not in columns]
     if missing:
@@ -216,11 +216,11 @@ def top(name, array_name):
     for word in range(WORDS):
         lines.append(f"XWWL{word:<2d} SEL{word:<2d} WWL{word:<2d} VBST VDD VDD18 VSS wwl_driver")
     lines.append("")
-    lines.append("* array")
+    lines.append("* array; the cells' PMOS wells on VDD18, which must rise no later than VDD")
     lines.append(f"XARR {ports('DL', BITS)} WREN PCH_N VREF {ports('Q', BITS)}")
     lines.append(f"+ {ports('RWL', WORDS)}")
     lines.append(f"+ {ports('WWL', WORDS)}")
-    lines.append(f"+ DWL0 DWL1 DWL2 DWL3 VDD VDD18 VSS {array_name}")
+    lines.append(f"+ DWL0 DWL1 DWL2 DWL3 VDD VDD18 VDD18 VSS {array_name}")
     lines.append("")
     lines.append("* wire loads")
     lines.append(f"CW_VBST VBST VSS {WIRE['vbst']}")

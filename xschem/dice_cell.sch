@@ -13,13 +13,15 @@ T {DICE bit cell with decoupled read buffer} -360 -575 0 0 0.4 0.4 {}
 T {storage, X1 = X3 = Q and X2 = X4 = QB} -40 -460 0 0 0.4 0.4 {}
 T {NMOS at three times the PMOS width. The LVT PMOS is 5 to 50 times
 stronger; with 0.84 um NMOS the cell powered up at fast into a stable
-state with all four nodes at 0.47 V, drawing 2 uA through every cell.} -40 -415 0 0 0.3 0.3 {}
+state with all four nodes at 0.47 V, drawing 2 uA through every cell.
+PMOS wells on VNW, tied to VDD18: the reverse body bias cuts an off PMOS
+at fs, 70 C from 253 to about 2 nA per um, so the cell holds down to 0.25 V.} -40 -415 0 0 0.3 0.3 {}
 T {write access, one per node; minimum width, the boosted gate gives the drive} -40 130 0 0 0.4 0.4 {}
 T {read buffer on X1, discharges RBL when Q is high} 1160 -460 0 0 0.4 0.4 {}
 T {1 um keeps sigma(ln I) of the stack near 0.2} 1160 -415 0 0 0.3 0.3 {}
 N 20 -320 20 -290 {lab=VDD}
 N -40 -260 -20 -260 {lab=X4}
-N 20 -260 80 -260 {lab=VDD}
+N 20 -260 80 -260 {lab=VNW}
 N 20 -30 20 0 {lab=VSS}
 N -40 -60 -20 -60 {lab=X2}
 N 20 -60 80 -60 {lab=VSS}
@@ -28,7 +30,7 @@ N 20 -160 20 -90 {lab=X1}
 N 20 -160 60 -160 {lab=X1}
 N 300 -320 300 -290 {lab=VDD}
 N 240 -260 260 -260 {lab=X1}
-N 300 -260 360 -260 {lab=VDD}
+N 300 -260 360 -260 {lab=VNW}
 N 300 -30 300 0 {lab=VSS}
 N 240 -60 260 -60 {lab=X3}
 N 300 -60 360 -60 {lab=VSS}
@@ -37,7 +39,7 @@ N 300 -160 300 -90 {lab=X2}
 N 300 -160 340 -160 {lab=X2}
 N 580 -320 580 -290 {lab=VDD}
 N 520 -260 540 -260 {lab=X2}
-N 580 -260 640 -260 {lab=VDD}
+N 580 -260 640 -260 {lab=VNW}
 N 580 -30 580 0 {lab=VSS}
 N 520 -60 540 -60 {lab=X4}
 N 580 -60 640 -60 {lab=VSS}
@@ -46,7 +48,7 @@ N 580 -160 580 -90 {lab=X3}
 N 580 -160 620 -160 {lab=X3}
 N 860 -320 860 -290 {lab=VDD}
 N 800 -260 820 -260 {lab=X3}
-N 860 -260 920 -260 {lab=VDD}
+N 860 -260 920 -260 {lab=VNW}
 N 860 -30 860 0 {lab=VSS}
 N 800 -60 820 -60 {lab=X1}
 N 860 -60 920 -60 {lab=VSS}
@@ -267,30 +269,31 @@ C {ipin.sym} -300 -300 0 0 {name=p3 lab=RWL}
 C {opin.sym} -300 -260 0 0 {name=p4 lab=RBL}
 C {iopin.sym} -300 -220 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -180 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -300 -140 0 0 {name=p7 lab=VNW}
 C {lab_pin.sym} 20 -320 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -40 -260 0 0 {name=l9 sig_type=std_logic lab=X4}
-C {lab_pin.sym} 80 -260 0 1 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 -260 0 1 {name=l10 sig_type=std_logic lab=VNW}
 C {lab_pin.sym} 20 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 -60 0 0 {name=l12 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 80 -60 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 -160 0 1 {name=l14 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 300 -320 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 -260 0 0 {name=l16 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 360 -260 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 360 -260 0 1 {name=l17 sig_type=std_logic lab=VNW}
 C {lab_pin.sym} 300 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 -60 0 0 {name=l19 sig_type=std_logic lab=X3}
 C {lab_pin.sym} 360 -60 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 -160 0 1 {name=l21 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 580 -320 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -260 0 0 {name=l23 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 640 -260 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 640 -260 0 1 {name=l24 sig_type=std_logic lab=VNW}
 C {lab_pin.sym} 580 0 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -60 0 0 {name=l26 sig_type=std_logic lab=X4}
 C {lab_pin.sym} 640 -60 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -160 0 1 {name=l28 sig_type=std_logic lab=X3}
 C {lab_pin.sym} 860 -320 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 -260 0 0 {name=l30 sig_type=std_logic lab=X3}
-C {lab_pin.sym} 920 -260 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 -260 0 1 {name=l31 sig_type=std_logic lab=VNW}
 C {lab_pin.sym} 860 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 -60 0 0 {name=l33 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 920 -60 0 1 {name=l34 sig_type=std_logic lab=VSS}
