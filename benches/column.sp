@@ -64,7 +64,7 @@ xdut clk ce we a0 a1 a2 a3
 .control
 set num_threads=1
 save clk cal_rst_n cal_done cal_fail score seq_done err1 err0 k1 k0 q15
-save xdut.rwl0 xdut.xarr.xcol15.xsa.se xdut.xarr.xcol15.sao
+save xdut.rwl0 xdut.xarr.xcol15.se xdut.xarr.xcol15.sao
 save xdut.xarr.xcol15.rbl xdut.xarr.xcol15.refl
 save xdut.xarr.xcol15.xc0.x1 xdut.xarr.xcol15.xc0.x2
 save xdut.xarr.xcol15.xc0.x3 xdut.xarr.xcol15.xc0.x4
@@ -76,7 +76,7 @@ tran 1n $&finish 0 $&tmax uic
 * waveforms for the datasheet
 set wr_singlescale
 set wr_vecnames
-wrdata column_waves.txt clk rsel0 rsel1 cal_done cal_fail score xdut.wwl0 xdut.wwl15 xdut.rwl0 xdut.rwl15 xdut.xarr.xcol15.rbl xdut.xarr.xcol15.xsa.se xdut.xarr.xcol15.sao q15 xdut.xarr.xcol15.xc0.x1
+wrdata column_waves.txt clk rsel0 rsel1 cal_done cal_fail score xdut.wwl0 xdut.wwl15 xdut.rwl0 xdut.rwl15 xdut.xarr.xcol15.rbl xdut.xarr.xcol15.se xdut.xarr.xcol15.sao q15 xdut.xarr.xcol15.xc0.x1
 
 foreach name t_seq_done t_cal_done t_w0_x1 t_w0_x2 t_w0_x3 t_w0_x4 t_w1_x1 t_w1_x2 t_w1_x3 t_w1_x4 t_q0 t_q1 t_rwl1 t_se1 t_sao1 t_se0
   let $name = -1
@@ -144,7 +144,7 @@ if t_seq_done gt 0
 
   * stages of the read of 1
   meas tran t_rwl1 when v(xdut.rwl0)=$&half rise=1 from=$&t_r1 to=$&t_r1_end
-  meas tran t_se1 when v(xdut.xarr.xcol15.xsa.se)=$&half rise=1 from=$&t_r1 to=$&t_r1_end
+  meas tran t_se1 when v(xdut.xarr.xcol15.se)=$&half rise=1 from=$&t_r1 to=$&t_r1_end
   meas tran t_sao1 when v(xdut.xarr.xcol15.sao)=$&half rise=1 from=$&t_r1 to=$&t_r1_end
   if (t_rwl1 gt 0) & (t_se1 gt 0) & (t_sao1 gt 0) & (t_q1 gt 0)
     let clk_to_rwl_ns = (t_rwl1 - t_r1)*1e9
@@ -169,7 +169,7 @@ if t_seq_done gt 0
   else
     let missing = missing + 1
   end
-  meas tran t_se0 when v(xdut.xarr.xcol15.xsa.se)=$&half rise=1 from=$&t_r0 to=$&t_r0_end
+  meas tran t_se0 when v(xdut.xarr.xcol15.se)=$&half rise=1 from=$&t_r0 to=$&t_r0_end
   if t_se0 gt 0
     meas tran refl_at_se0 find v(xdut.xarr.xcol15.refl) at=$&t_se0
     meas tran rbl_at_se0 find v(xdut.xarr.xcol15.rbl) at=$&t_se0

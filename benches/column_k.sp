@@ -64,7 +64,7 @@ xdut clk ce we a0 a1 a2 a3
 .control
 set num_threads=1
 save clk mark seq_done wrong1 wrong2 wrong3 wrong4
-save xdut.xarr.xcol15.xsa.se xdut.xarr.xcol15.rbl
+save xdut.xarr.xcol15.se xdut.xarr.xcol15.rbl
 
 stop when v(seq_done) > $&high18
 tran 1n $&finish 0 $&tmax uic
@@ -83,7 +83,7 @@ if t_seq_done gt 0
     let t_se = -1
     meas tran t_read when v(clk)=$&half18 fall=$k from=$&t_mark
     let t_read_end = t_read + cycle/2
-    meas tran t_se when v(xdut.xarr.xcol15.xsa.se)=$&half rise=1 from=$&t_read to=$&t_read_end
+    meas tran t_se when v(xdut.xarr.xcol15.se)=$&half rise=1 from=$&t_read to=$&t_read_end
     if t_se gt 0
       meas tran rbl_at_se find v(xdut.xarr.xcol15.rbl) at=$&t_se
       let se_ns    = (t_se - t_read)*1e9

@@ -26,7 +26,7 @@ CW_PCH pch_n 0 62f
 XPR pch_n line vdd precharge
 XCR line 0 sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8
 CW_LINE line 0 20f
-XSA line vref vdd out outb vdd 0 sense_amp
+XSA line vref vdd se out outb vdd 0 sense_amp
 
 XPL pch_n leak vdd precharge
 

@@ -10,10 +10,12 @@
 * Supplies and pins
 * ------------------------------------------------------------------------------
 * The supplies stand at their full value from the first instant and the
-* run starts from the stored data below, with uic. Edges come at half
-* microseconds: one idle cycle settles (rising edge 0.5 us), one idle cycle
-* is measured (1.5 us), word 0 is read (2.5 us) and one more idle cycle
-* follows (3.5 us). CLK then stops high, with the read lines precharged and
+* run starts from the stored data below, with uic. CLK starts high, so that
+* the write window stays shut while the input latches settle; a run that
+* started low wrote word 0 from the unsettled latches at fast. Edges come at
+* half microseconds: one idle access phase settles (falling edge 1 us), one
+* idle cycle is measured (1.5 us), word 0 is read (2.5 us) and one more idle
+* cycle follows (3.5 us). CLK then stops high, with the read lines precharged and
 * every wordline down, and the core supply falls to 0.45 V for 10 us.
 * VREF follows VDD. VDD18 stays at the corner's value throughout, so it is
 * never below VDD.
@@ -22,7 +24,7 @@ VVDD   vdd   0 PWL(0 {vdd} 4u {vdd} 5u {vhold} 15u {vhold} 16u {vdd})
 VVDD18 vdd18 0 {vdd18}
 VVREF  vref  0 PWL(0 {vdd-0.05} 4u {vdd-0.05} 5u {vhold-0.05} 15u {vhold-0.05} 16u {vdd-0.05})
 
-VCLK clk_src 0 PWL(0 0 0.5u 0 {0.5u+1n} {vdd18} 1u {vdd18} {1u+1n} 0
+VCLK clk_src 0 PWL(0 {vdd18} 1u {vdd18} {1u+1n} 0
 + 1.5u 0 {1.5u+1n} {vdd18} 2u {vdd18} {2u+1n} 0
 + 2.5u 0 {2.5u+1n} {vdd18} 3u {vdd18} {3u+1n} 0
 + 3.5u 0 {3.5u+1n} {vdd18})
@@ -81,9 +83,15 @@ CQ15 q15 0 10f
 * they are meant to move. Wordlines that the read leaves down are judged
 * through the whole access phase, the selected wordline and the three active
 * dummies only in precharge. The sense nodes are judged until the replica's
-* DWL0 reaches half VDD. A node settles to its ratioed level within a few
-* nanoseconds, far sooner than the launch, so this window shows the level
-* that SE and the latch hold until the trip.
+* DWL0 reaches half VDD, and SE until the XOR starts to pull SEN, which it
+* does once SEN falls back through VDD after the lift at the start of the
+* access phase.
+*
+* DA and DB, which gate the sense amplifier's NOR latch, count with the
+* wordlines and the SE path. The NOR latch outputs are storage nodes of that
+* latch and are judged as the cell is, by what their resting low level
+* holds off: latch_low_mv is their highest level and q_hold_mv the droop of
+* the up-shifter's held 1 on Q in the idle cycle after the read.
 *
 * After the hold each cell must still hold its word. hold_margin_mv is the
 * smallest split between the two node pairs of any cell at the end of the
@@ -93,6 +101,7 @@ CQ15 q15 0 10f
 .csparam half   = {vdd/2}
 .csparam near   = {0.9*vdd}
 .csparam tmax   = {tmax}
+.csparam vdd18  = {vdd18}
 
 .control
 set num_threads=1
@@ -102,8 +111,8 @@ save xdut.wwl0 xdut.wwl1 xdut.wwl2 xdut.wwl3 xdut.wwl4 xdut.wwl5 xdut.wwl6 xdut.
 save xdut.wwl8 xdut.wwl9 xdut.wwl10 xdut.wwl11 xdut.wwl12 xdut.wwl13 xdut.wwl14 xdut.wwl15
 save xdut.dwl0 xdut.dwl1 xdut.dwl2 xdut.dwl3
 save xdut.xarr.sen xdut.xarr.xrep.xsx.x1 xdut.xarr.xrep.xsx.x2
-save xdut.xarr.xcol15.xsa.se xdut.xarr.xcol15.xsa.da xdut.xarr.xcol15.xsa.db
-save xdut.xarr.xcol15.sao xdut.xarr.xcol15.saob
+save xdut.xarr.xcol15.se xdut.xarr.xcol15.xsa.da xdut.xarr.xcol15.xsa.db
+save xdut.xarr.xcol15.sao xdut.xarr.xcol15.saob q15
 save xdut.xarr.xcol15.xc0.x1 xdut.xarr.xcol15.xc0.x2 xdut.xarr.xcol15.xc0.x3 xdut.xarr.xcol15.xc0.x4
 save xdut.xarr.xcol15.xc1.x1 xdut.xarr.xcol15.xc1.x2 xdut.xarr.xcol15.xc1.x3 xdut.xarr.xcol15.xc1.x4
 save xdut.xarr.xcol15.xc2.x1 xdut.xarr.xcol15.xc2.x2 xdut.xarr.xcol15.xc2.x3 xdut.xarr.xcol15.xc2.x4
@@ -126,15 +135,18 @@ tran 0.1n 16.5u 0 $&tmax uic
 * launch and trip of the read
 let t_dwl  = -1
 let t_trip = -1
+let t_pull = -1
 meas tran t_dwl when v(xdut.dwl0)=$&half rise=1 from=3u to=3.5u
 meas tran t_trip when v(xdut.xarr.sen)=$&near fall=1 from=3u to=3.5u
-let bench_errors = (t_dwl le 3e-6) + (t_trip le 3e-6)
+meas tran t_pull when v(xdut.xarr.sen)=$&supply fall=1 from=3u to=3.5u
+let bench_errors = (t_dwl le 3e-6) + (t_trip le 3e-6) + (t_pull le 3e-6)
 
 * resting levels
 let worst = 0
 let wordline_mv = 0
 let sense_mv = 0
 let latch_mv = 0
+let gate_mv = 0
 let level = 0
 if bench_errors eq 0
   foreach node rwl0 dwl0 dwl1 dwl2
@@ -151,7 +163,7 @@ if bench_errors eq 0
   end
   meas tran level min v(xdut.xarr.sen) from=1.5u to=$&t_dwl
   let sense_mv = max(sense_mv, (supply - level)*1e3)
-  meas tran level max v(xdut.xarr.xcol15.xsa.se) from=1.5u to=$&t_dwl
+  meas tran level max v(xdut.xarr.xcol15.se) from=1.5u to=$&t_pull
   let sense_mv = max(sense_mv, level*1e3)
   foreach node sao saob
     meas tran level max v(xdut.xarr.xcol15.$node) from=1.5u to=$&t_dwl
@@ -159,13 +171,17 @@ if bench_errors eq 0
   end
   foreach node xsa.da xsa.db
     meas tran level min v(xdut.xarr.xcol15.$node) from=1.5u to=$&t_dwl
-    let latch_mv = max(latch_mv, (supply - level)*1e3)
+    let gate_mv = max(gate_mv, (supply - level)*1e3)
   end
-  let worst = max(wordline_mv, max(sense_mv, latch_mv))
+  meas tran level min v(q15) from=3.6u to=4u
+  let q_hold_mv = (vdd18 - level)*1e3
+  let worst = max(wordline_mv, max(sense_mv, gate_mv))
   echo "rest_wordline_mv = $&wordline_mv"
   echo "rest_sense_mv = $&sense_mv"
-  echo "rest_latch_mv = $&latch_mv"
+  echo "rest_latch_gate_mv = $&gate_mv"
   echo "rest_mv = $&worst"
+  echo "latch_low_mv = $&latch_mv"
+  echo "q_hold_mv = $&q_hold_mv"
 end
 
 * hold at low supply

@@ -11,7 +11,9 @@
 * RBL and REFL are precharged through the column's own precharge devices
 * onto equal line capacitances, to VREF + dvin and VREF, and float once
 * PCH_N rises. SEN comes from sense_xor, whose RRBL input is ramped, and
-* carries the other fifteen column SE inverters. The outputs drive the
+* carries the other fifteen column SE inverters and the replica's kick
+* capacitor from PCH_N. PCH, the inverse of PCH_N at VDD18, holds SE down
+* through precharge as in the column. The outputs drive the
 * up-shifter.
 
 VVDD   vdd   0 {vdd}
@@ -22,6 +24,7 @@ VPCH   pch_src 0 PWL(0 0 20n 0 21n {vdd18})
 VRRBL  rrbl  0 PWL(0 {vdd} 40n {vdd} 60n 0)
 
 XBP pch_src 0 0 vdd18 vdd18 pch_n sky130_fd_sc_hd__buf_2
+XPC pch_n 0 0 vdd18 vdd18 pch sky130_fd_sc_hd__inv_2
 
 XPR pch_n rbl  vin  precharge
 XPF pch_n refl vref precharge
@@ -31,24 +34,26 @@ CW_RBL  rbl  0 20f
 CW_REFL refl 0 20f
 
 XSX rrbl vdd pch_n sen vdd 0 sense_xor
-XL1  vdd vref sen l1  lb1  vdd 0 sense_amp
-XL2  vdd vref sen l2  lb2  vdd 0 sense_amp
-XL3  vdd vref sen l3  lb3  vdd 0 sense_amp
-XL4  vdd vref sen l4  lb4  vdd 0 sense_amp
-XL5  vdd vref sen l5  lb5  vdd 0 sense_amp
-XL6  vdd vref sen l6  lb6  vdd 0 sense_amp
-XL7  vdd vref sen l7  lb7  vdd 0 sense_amp
-XL8  vdd vref sen l8  lb8  vdd 0 sense_amp
-XL9  vdd vref sen l9  lb9  vdd 0 sense_amp
-XL10 vdd vref sen l10 lb10 vdd 0 sense_amp
-XL11 vdd vref sen l11 lb11 vdd 0 sense_amp
-XL12 vdd vref sen l12 lb12 vdd 0 sense_amp
-XL13 vdd vref sen l13 lb13 vdd 0 sense_amp
-XL14 vdd vref sen l14 lb14 vdd 0 sense_amp
-XL15 vdd vref sen l15 lb15 vdd 0 sense_amp
+XL1  vdd vref sen sel1 l1  lb1  vdd 0 sense_amp
+XL2  vdd vref sen sel2 l2  lb2  vdd 0 sense_amp
+XL3  vdd vref sen sel3 l3  lb3  vdd 0 sense_amp
+XL4  vdd vref sen sel4 l4  lb4  vdd 0 sense_amp
+XL5  vdd vref sen sel5 l5  lb5  vdd 0 sense_amp
+XL6  vdd vref sen sel6 l6  lb6  vdd 0 sense_amp
+XL7  vdd vref sen sel7 l7  lb7  vdd 0 sense_amp
+XL8  vdd vref sen sel8 l8  lb8  vdd 0 sense_amp
+XL9  vdd vref sen sel9 l9  lb9  vdd 0 sense_amp
+XL10 vdd vref sen sel10 l10 lb10 vdd 0 sense_amp
+XL11 vdd vref sen sel11 l11 lb11 vdd 0 sense_amp
+XL12 vdd vref sen sel12 l12 lb12 vdd 0 sense_amp
+XL13 vdd vref sen sel13 l13 lb13 vdd 0 sense_amp
+XL14 vdd vref sen sel14 l14 lb14 vdd 0 sense_amp
+XL15 vdd vref sen sel15 l15 lb15 vdd 0 sense_amp
 CW_SEN sen 0 62f
+XCK pch_n sen sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 
-XSA rbl refl sen out outb vdd 0 sense_amp
+XSA rbl refl sen se out outb vdd 0 sense_amp
+XSC se pch 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUS out outb q vdd vdd18 0 up_shifter
 CQ q 0 10f
 
@@ -68,7 +73,7 @@ CQ q 0 10f
 
 .control
 set num_threads=1
-save xsa.se out outb xsx.x1
+save se out outb xsx.x1
 let tstop = 200e-9
 let resolution = vector(2)
 let wrong = 0
@@ -83,7 +88,7 @@ foreach step -0.02 0.02
   tran 0.05n $&tstop 0 $&tmax
   let t_out = 1
   let t_outb = 1
-  meas tran t_se when v(xsa.se)=$&half rise=1
+  meas tran t_se when v(se)=$&half rise=1
   meas tran t_out when v(out)=$&half rise=1
   meas tran t_outb when v(outb)=$&half rise=1
   let last = length(time) - 1

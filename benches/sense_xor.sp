@@ -18,29 +18,29 @@ VREF   ref   0 {vdd-0.05}
 VCLK   clk_src 0 PWL(0 {vdd18} 30n {vdd18} 31n 0)
 XBC clk_src 0 0 vdd18 vdd18 clk sky130_fd_sc_hd__buf_2
 
-XPH clk vdd 0 0 vdd pch_n readb wwinb wren boost swn open dwl0 dwl1 dwl2 dwl3
+XPH clk vdd 0 0 vdd pch_n pch readb wwinb wren boost swn open dwl0 dwl1 dwl2 dwl3
 + vdd vdd18 0 phase_control
 
 .include netlists/replica.spice
 XREP dwl0 dwl1 dwl2 dwl3 pch_n sen vdd 0 replica
 CW_SEN sen 0 62f
 
-XSA0  vdd ref sen o0  ob0  vdd 0 sense_amp
-XSA1  vdd ref sen o1  ob1  vdd 0 sense_amp
-XSA2  vdd ref sen o2  ob2  vdd 0 sense_amp
-XSA3  vdd ref sen o3  ob3  vdd 0 sense_amp
-XSA4  vdd ref sen o4  ob4  vdd 0 sense_amp
-XSA5  vdd ref sen o5  ob5  vdd 0 sense_amp
-XSA6  vdd ref sen o6  ob6  vdd 0 sense_amp
-XSA7  vdd ref sen o7  ob7  vdd 0 sense_amp
-XSA8  vdd ref sen o8  ob8  vdd 0 sense_amp
-XSA9  vdd ref sen o9  ob9  vdd 0 sense_amp
-XSA10 vdd ref sen o10 ob10 vdd 0 sense_amp
-XSA11 vdd ref sen o11 ob11 vdd 0 sense_amp
-XSA12 vdd ref sen o12 ob12 vdd 0 sense_amp
-XSA13 vdd ref sen o13 ob13 vdd 0 sense_amp
-XSA14 vdd ref sen o14 ob14 vdd 0 sense_amp
-XSA15 vdd ref sen o15 ob15 vdd 0 sense_amp
+XSA0  vdd ref sen se0 o0  ob0  vdd 0 sense_amp
+XSA1  vdd ref sen se1 o1  ob1  vdd 0 sense_amp
+XSA2  vdd ref sen se2 o2  ob2  vdd 0 sense_amp
+XSA3  vdd ref sen se3 o3  ob3  vdd 0 sense_amp
+XSA4  vdd ref sen se4 o4  ob4  vdd 0 sense_amp
+XSA5  vdd ref sen se5 o5  ob5  vdd 0 sense_amp
+XSA6  vdd ref sen se6 o6  ob6  vdd 0 sense_amp
+XSA7  vdd ref sen se7 o7  ob7  vdd 0 sense_amp
+XSA8  vdd ref sen se8 o8  ob8  vdd 0 sense_amp
+XSA9  vdd ref sen se9 o9  ob9  vdd 0 sense_amp
+XSA10 vdd ref sen se10 o10 ob10 vdd 0 sense_amp
+XSA11 vdd ref sen se11 o11 ob11 vdd 0 sense_amp
+XSA12 vdd ref sen se12 o12 ob12 vdd 0 sense_amp
+XSA13 vdd ref sen se13 o13 ob13 vdd 0 sense_amp
+XSA14 vdd ref sen se14 o14 ob14 vdd 0 sense_amp
+XSA15 vdd ref sen se15 o15 ob15 vdd 0 sense_amp
 
 * ------------------------------------------------------------------------------
 * Runs and figures
@@ -58,7 +58,7 @@ XSA15 vdd ref sen o15 ob15 vdd 0 sense_amp
 
 .control
 set num_threads=1
-save xrep.rrbl xrep.xsx.x1 xsa0.se
+save xrep.rrbl xrep.xsx.x1 se0
 let tstop = 400e-9
 compose temps    values 0    0    70   70
 compose supplies values 0.54 0.66 0.54 0.66
@@ -69,7 +69,7 @@ let top = corner_vdd
 let half = top/2
 tran 0.1n $&tstop 0 $&tmax
 meas tran t_x1 when v(xrep.xsx.x1)=$&half rise=1
-meas tran t_se when v(xsa0.se)=$&half rise=1
+meas tran t_se when v(se0)=$&half rise=1
 meas tran rrbl_trip find v(xrep.rrbl) at=$&t_x1
 let drop_mv = (top - rrbl_trip)*1000
 let trip_to_se_ns = (t_se - t_x1)*1e9

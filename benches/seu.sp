@@ -143,7 +143,7 @@ ISX4 0 xdut.xarr.xcol15.xc0.x4 PWL(0 0
 .control
 set num_threads=1
 save xdut.xarr.xcol15.xc0.x1 xdut.xarr.xcol15.xc0.x2 xdut.xarr.xcol15.xc0.x3
-save xdut.xarr.xcol15.xc0.x4 q15 xdut.rwl0 xdut.xarr.xcol15.xsa.se xdut.xarr.xcol15.sao
+save xdut.xarr.xcol15.xc0.x4 q15 xdut.rwl0 xdut.xarr.xcol15.se xdut.xarr.xcol15.sao
 
 compose strike_base values 2.60 2.70 2.80 2.90 3.00 3.10 3.20 3.30 5.60 5.70
 + 5.80 5.90 6.00 6.10 6.20 6.30 8 9 10 11 12 13 14 15 16 17 18 19 20 21 25 26
@@ -173,7 +173,7 @@ alterparam istrike = 0
 reset
 tran 0.1n 7.5u 0 $&tmax uic
 meas tran t_rwl when v(xdut.rwl0)=$&half rise=1 from=7u
-meas tran t_se when v(xdut.xarr.xcol15.xsa.se)=$&half rise=1 from=7u
+meas tran t_se when v(xdut.xarr.xcol15.se)=$&half rise=1 from=7u
 meas tran t_out when v(xdut.xarr.xcol15.sao)=$&half rise=1 from=7u
 let offsets[1] = t_rwl - 7e-6
 let offsets[2] = (t_rwl + t_se)/2 - 7e-6

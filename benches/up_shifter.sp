@@ -29,7 +29,7 @@ VRRBL  rrbl  0 PWL(0 {vdd} 50n {vdd} 70n 0 300n 0 320n {vdd}
 XBP pch_src 0 0 vdd18 vdd18 pch_n sky130_fd_sc_hd__buf_2
 XSX rrbl vdd pch_n sen vdd 0 sense_xor
 CW_SEN sen 0 62f
-XSA rbl vref sen in inb vdd 0 sense_amp
+XSA rbl vref sen se in inb vdd 0 sense_amp
 
 XUS in inb q vdd vdd18 0 up_shifter
 CQ q 0 10f

@@ -44,6 +44,12 @@ XMNA  Y     A     VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as
 XMNB  Y     B     VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
 .ends phase_control_nor2_hv
 
+* 1.8 V inverter for the SE clamp gate, 16 clamps and their wire
+.subckt phase_control_inv_hv A Y VDD18 VSS
+XMP   Y     A     VDD18 VDD18 sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58 
+XMN   Y     A     VSS   VSS   sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58 
+.ends phase_control_inv_hv
+
 * wordline driver, a copy of the data row driver
 * It must match row_decoder_gate device for device, so that a dummy
 * wordline rises with a data wordline.
@@ -75,7 +81,7 @@ XMND  WL    WLB   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt W=2    L=0.35 ad=0.58 
 * above its source and stays off.
 
 .subckt phase_control CLK CE WE RSEL0 RSEL1
-+ PCH_N READB WWINB WREN BOOST SWN OPEN DWL0 DWL1 DWL2 DWL3
++ PCH_N PCH READB WWINB WREN BOOST SWN OPEN DWL0 DWL1 DWL2 DWL3
 + VDD VDD18 VSS
 
 * latched controls
@@ -99,6 +105,9 @@ XPC1 CEB   WE    READ  VDD VSS phase_control_nor2
 XPC2 READ  READB VDD VSS phase_control_inv
 XPC3 READB READ  NREAD18 VDD VDD18 VSS up_shifter
 XPC4 CLK   NREAD18 PCH_N VDD18 VSS phase_control_nor2_hv
+
+* SE clamp gate at VDD18, high through precharge and idle cycles
+XPC5 PCH_N PCH VDD18 VSS phase_control_inv_hv
 
 * boost switch
 * SELD copies the path of a selected write select, so the switch opens just
@@ -124,6 +133,7 @@ XOP4 OPENB OPEN  VDD VSS phase_control_drv
 
 * dummy wordlines, RSEL + 1 of them rise with a read
 * The selects settle in the precharge phase, so CLK alone times the rise.
+* They are shifted up to VDD18 as the data row selects are.
 XDS1 RSEL0 RSEL1 NONE  VDD VSS phase_control_nor2
 XDS2 RSEL0 RSEL0B VDD VSS phase_control_inv
 XDS3 RSEL1 RSEL1B VDD VSS phase_control_inv
@@ -133,9 +143,12 @@ XDA3 READB RSEL0B RSEL1B DS3 VDD VSS phase_control_nor3
 XDB1 DS1 DSB1 VDD VSS phase_control_inv
 XDB2 DS2 DSB2 VDD VSS phase_control_inv
 XDB3 DS3 DSB3 VDD VSS phase_control_inv
-XDW0 READB CLK DWL0 VDD VSS phase_control_wl_gate
-XDW1 DSB1  CLK DWL1 VDD VSS phase_control_wl_gate
-XDW2 DSB2  CLK DWL2 VDD VSS phase_control_wl_gate
-XDW3 DSB3  CLK DWL3 VDD VSS phase_control_wl_gate
+XDH1 DSB1 DS1 DSH1 VDD VDD18 VSS up_shifter
+XDH2 DSB2 DS2 DSH2 VDD VDD18 VSS up_shifter
+XDH3 DSB3 DS3 DSH3 VDD VDD18 VSS up_shifter
+XDW0 NREAD18 CLK DWL0 VDD VSS phase_control_wl_gate
+XDW1 DSH1    CLK DWL1 VDD VSS phase_control_wl_gate
+XDW2 DSH2    CLK DWL2 VDD VSS phase_control_wl_gate
+XDW3 DSH3    CLK DWL3 VDD VSS phase_control_wl_gate
 
 .ends phase_control

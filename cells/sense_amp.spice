@@ -2,7 +2,7 @@
 * sense_amp.spice : two-stage read sense amplifier, RBL against REFL
 * ==============================================================================
 
-.subckt sense_amp RBL VREF SEN OUT OUTB VDD VSS
+.subckt sense_amp RBL VREF SEN SE OUT OUTB VDD VSS
 
 * column SE inverter
 * SEN falls through NMOS on the shared line, so this is the only PMOS edge

@@ -380,6 +380,7 @@ proc sense_amp {} {
     mcon $rbl_x $rbl_y
     mcon $x $vref_y
     pin SEN  m1 0.35 2.9
+    pin SE   m1 1.2 $se_y
     pin RBL  m1 $rbl_x $rbl_y
     pin VREF m1 $x $vref_y
     pin OUT  m2 [expr {$x_out - 0.5}] $gate_track

@@ -55,7 +55,7 @@ def ports(prefix, count):
 
 def column():
     lines = [HEADER.format(name="column", description="one data column with its periphery")]
-    lines.append(".subckt column D WREN PCH_N SEN VREF Q")
+    lines.append(".subckt column D WREN PCH_N PCH SEN VREF Q")
     lines.append(f"+ {ports('RWL', WORDS)}")
     lines.append(f"+ {ports('WWL', WORDS)}")
     lines.append("+ VDD VDD18 VNW VSS")
@@ -68,7 +68,13 @@ def column():
     lines.append("* periphery")
     lines.append("XWD D WREN WBL WBLB VDD VSS write_driver")
     lines.append("XPC PCH_N RBL VDD precharge")
-    lines.append("XSA RBL REFL SEN SAO SAOB VDD VSS sense_amp")
+    lines.append("XSA RBL REFL SEN SE SAO SAOB VDD VSS sense_amp")
+    lines.append("")
+    lines.append("* SE clamp")
+    lines.append("* PCH holds SE at ground through precharge and idle cycles with a 1.8 V")
+    lines.append("* gate; the SE inverter alone rests SE tens of millivolts up at weak_nmos.")
+    lines.append("XSC SE PCH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 "
+                 "ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
     lines.append("XUS SAO SAOB Q VDD VDD18 VSS up_shifter")
     lines.append("")
     lines.append("* sampled reference line")
@@ -110,6 +116,13 @@ def replica():
     lines.append("XPB PCH_N RRBLB VDD precharge")
     lines.append("XSX RRBL RRBLB PCH_N SEN VDD VSS sense_xor")
     lines.append("")
+    lines.append("* SEN kick")
+    lines.append("* PCH_N rises to VDD18 as the access phase starts and lifts the floating")
+    lines.append("* SEN about 30 mV over VDD, which turns the column SE inverters' PMOS")
+    lines.append("* further off until the trip. At weak_nmos that PMOS at VGS 0 leaks")
+    lines.append("* about as much as the NMOS drives, and SE would rest tens of millivolts up.")
+    lines.append("XCK PCH_N SEN sky130_fd_pr__cap_mim_m3_1 W=1 L=1")
+    lines.append("")
     lines.append("* dummy wordline loads, 15 read gates each as on a data row")
     for index in range(4):
         for load in range(15):
@@ -136,7 +149,7 @@ def array(columns):
     what = "16 data columns and the replica" if len(columns) == BITS \
         else "critical data column, replica and loads of the rest"
     lines = [HEADER.format(name=name, description=what)]
-    lines.append(f".subckt {name} {ports('D', BITS)} WREN PCH_N VREF {ports('Q', BITS)}")
+    lines.append(f".subckt {name} {ports('D', BITS)} WREN PCH_N PCH VREF {ports('Q', BITS)}")
     lines.append(f"+ {ports('RWL', WORDS)}")
     lines.append(f"+ {ports('WWL', WORDS)}")
     lines.append("+ DWL0 DWL1 DWL2 DWL3 VDD VDD18 VNW VSS")
@@ -146,7 +159,7 @@ def array(columns):
     lines.append("")
     lines.append("* data columns")
     for bit in columns:
-        lines.append(f"XCOL{bit:<2d} D{bit} WREN PCH_N SEN VREF Q{bit} {ports('RWL', WORDS)} "
+        lines.append(f"XCOL{bit:<2d} D{bit} WREN PCH_N PCH SEN VREF Q{bit} {ports('RWL', WORDS)} "
                      f"{ports('WWL', WORDS)} VDD VDD18 VNW VSS column")
     lines.append("")
     missing = [bit for bit in range(BITS) if bit not in columns]
@@ -206,10 +219,10 @@ def top(name, array_name):
     lines.append("XLR1 RSEL1 OPEN RSELL1 RSELLB1 VDD VSS input_latch")
     lines.append("")
     lines.append("* control")
-    lines.append("XPH CLK CEL WEL RSELL0 RSELL1 PCH_N READB WWINB WREN BOOST SWN OPEN")
+    lines.append("XPH CLK CEL WEL RSELL0 RSELL1 PCH_N PCH READB WWINB WREN BOOST SWN OPEN")
     lines.append("+ DWL0 DWL1 DWL2 DWL3 VDD VDD18 VSS phase_control")
     lines.append(f"XDEC AL0 AL1 AL2 AL3 READB CLK WWINB {ports('RWL', WORDS)}")
-    lines.append(f"+ {ports('SEL', WORDS)} VDD VSS row_decoder")
+    lines.append(f"+ {ports('SEL', WORDS)} VDD VDD18 VSS row_decoder")
     lines.append("")
     lines.append("* write wordlines")
     lines.append("XBST BOOST SWN VBST VDD VDD18 VSS boost")
@@ -217,7 +230,7 @@ def top(name, array_name):
         lines.append(f"XWWL{word:<2d} SEL{word:<2d} WWL{word:<2d} VBST VDD VDD18 VSS wwl_driver")
     lines.append("")
     lines.append("* array; the cells' PMOS wells on VDD18, which must rise no later than VDD")
-    lines.append(f"XARR {ports('DL', BITS)} WREN PCH_N VREF {ports('Q', BITS)}")
+    lines.append(f"XARR {ports('DL', BITS)} WREN PCH_N PCH VREF {ports('Q', BITS)}")
     lines.append(f"+ {ports('RWL', WORDS)}")
     lines.append(f"+ {ports('WWL', WORDS)}")
     lines.append(f"+ DWL0 DWL1 DWL2 DWL3 VDD VDD18 VDD18 VSS {array_name}")
