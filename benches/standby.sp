@@ -12,7 +12,8 @@
 * are held at VDD as between accesses. A DICE cell that only powers up would
 * be left balanced at its symmetric point by a simulator, which no real cell
 * is, so every cell is written. The write wordlines are pulsed to VDD18 from
-* the bench; the boost is not part of this bench. The cells' PMOS wells
+* the bench; the boost is not part of this bench. PCH_N is held low and PCH,
+* its VDD18-level inverse, at VDD18, as in an idle cycle. The cells' PMOS wells
 * have their own source at the VDD18 level (VDD18 in the macro), so the bench
 * prints the core current, the well current and their sum, which the rows
 * judge.
@@ -70,7 +71,7 @@ XBW15 w15_src 0 0 vdd18 vdd18 wwl15 sky130_fd_sc_hd__buf_2
 .include netlists/array.spice
 
 XARR deven dodd deven dodd deven dodd deven dodd deven dodd deven dodd deven dodd deven dodd
-+ wren idle vref
++ wren idle vdd18 vref
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15

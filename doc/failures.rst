@@ -466,3 +466,84 @@ Fix
    it. Counting word 15's cells as data cells, the chance is 0.18%, and
    with the 6 mV sigma of typical it is 2.7%. The item stands in the
    pending list.
+
+20. Array cells that lose their data under 0.46 V at weak_nmos
+==============================================================
+
+Case
+   With the cells' PMOS n-wells on VDD, a dice_cell in hold at weak_nmos
+   (fs, 70 C) lost its data with the supply lowered to 0.44 V, and in 5 of
+   20 mismatch samples at 0.46 V. The array leaked 72.9 uA at fast (standby
+   bench), against the 1 uA stretch row.
+
+Cause
+   At fs and 70 C an off LVT PMOS (W/L 1/0.35, VGS 0) leaks 0.25 uA, half
+   of what an on LVT NMOS drives, and the off PMOS of a DICE node faces an
+   NMOS that a falling supply starves.
+
+Fix
+   The PMOS wells of dice_cell and dice_check are a port of their own (VNW),
+   tied to VDD18 in the macro. The reverse body bias of 1.1 to 1.4 V cuts
+   the off current about a hundredfold. The critical column now keeps every
+   word through 10 us at 0.45 V at weak_nmos and at fast (rest_hold bench,
+   row low_supply_hold), and the array draws 15.9 uA at fast in standby,
+   nearly all of it from the periphery (standby bench). The replica dummies
+   have no PMOS and need no well.
+
+21. A struck read node that recovers slowly at weak_pmos
+========================================================
+
+Case
+   With the cell wells on VDD18, the seu bench at weak_pmos (sf, 0.54 V,
+   0 C) first reported two bench errors: a node struck 100 ns earlier had
+   not returned to its rail when the next strike came. With the hold
+   strikes 500 ns apart and flips judged 450 ns after each strike, no cell
+   flips at weak_pmos, but one struck read returns the wrong value: X1 of a
+   cell holding 1, pulled low as RWL rises, leaves the read stack off for
+   that read.
+
+Cause
+   At sf and 0 C the reverse body bias leaves a 0.42 um cell PMOS about
+   7 nA, so a node that a strike has emptied takes a few hundred
+   nanoseconds to return. The cell keeps its data, since the other three
+   nodes hold, but the read that the strike lands in sees X1 low.
+
+Fix
+   None in the cell. The row upset (flips) is met at every corner, and the
+   next read of the same word is right. The wrong read is printed as
+   read_errors and stands in the pending list. A second read stack on X3
+   would keep a read of 1 through a strike on X1, at the price of a second
+   leakage path on RBL; it was not tried.
+
+22. Gates resting off their rail at weak_nmos
+=============================================
+
+Case
+   The resting-level bench (rest_hold) at weak_nmos found SE at 62 mV in
+   precharge and in idle cycles nominally and up to 110 mV in mismatch
+   samples, the unselected read wordlines at 23 mV in the access phase of
+   every cycle (up to 37 mV in samples), and the NOR latch outputs of the
+   sense amplifier at 53 mV (up to 155 mV in samples). In one of 70
+   column samples at weak_nmos run earlier, SE rested at 0.30 V through
+   every precharge phase, the calibration ended in CAL_FAIL and both scored
+   reads were wrong.
+
+Cause
+   Each of these nodes is driven low by an on NMOS against an off PMOS at
+   VGS 0, which at fs and 70 C leaks about half of the NMOS current per um.
+   A row gate's 4 um select PMOS faces a 2 um NMOS, and the SE inverter's
+   1.5 um PMOS a 0.84 um NMOS. Widening the NMOS would load SEN and the
+   decoder and cost core current.
+
+Fix
+   Three 1.8 V devices now hold these nodes. Each read row select and each
+   dummy wordline select passes through an up-shifter, so an unselected
+   row gate has its select PMOS at VDD18 and hard off. SE has a clamp NMOS
+   whose gate is PCH, the VDD18-level inverse of PCH_N, so it is held at
+   ground through precharge and idle cycles. In a read, PCH_N rises to VDD18
+   as the access phase starts and lifts the floating SEN about 30 mV over
+   VDD through a 2.6 fF MIM capacitor, which turns the SE inverters' PMOS
+   further off until the XOR pulls SEN down. The trip to SE at slow grew
+   from 46.9 to 48.9 ns with the lift. The NOR latch outputs are storage
+   nodes of the sense latch and are judged by what they hold off: the
+   up-shifter's held Q did not move in any sample.
