@@ -79,7 +79,26 @@ VDD18      supply  1.8 V   1.62 to 1.98 V
 VSS        supply  ground  Ground
 =========  ======  ======  ==========================================
 
-2.2 Start-up controller
+2.2 Supplies and wells
+----------------------
+
+The PMOS n-wells of the array cells (dice_cell and dice_check) are tied to
+VDD18 inside the macro. The reverse body bias of 1.0 to 1.4 V cuts the
+cells' off PMOS current about a hundredfold at the hot corners, so the
+array holds its data at a lowered core supply and leaks little. Every
+other core PMOS has its well on VDD, and the PMOS on VBST have theirs on
+VBST.
+
+VDD18 must rise no later than VDD and fall no earlier than VDD. While VDD
+is up and VDD18 is not, the cells' PMOS sources forward-bias into their
+wells. Every testbench either ramps both supplies together from 0 V or
+starts with both at their full value.
+
+The core supply may be lowered to 0.45 V to hold data, with CLK stopped
+high, CE low and VDD18 at its normal level. Reads and writes need VDD
+back in its 0.54 to 0.66 V range. Section 4.6 gives the hold figures.
+
+2.3 Start-up controller
 -----------------------
 
 The start-up controller sits on the 1.8 V side between the user and the
@@ -217,9 +236,8 @@ The rows that are missed or not measured stand in the project's pending list
 with their reasons. In short, the swing gained by one calibration step is
 too small at weak_pmos and fast, the XOR trip point moves with temperature
 and supply more than one step covers, the drawn up-shifter is slower than
-its 35 ns budget at slow, weak_pmos and fast, and the array leaks more than
-the stretch goal at fast and weak_nmos. The model and the controller's own
-bench and flow are not built yet.
+its 35 ns budget at slow, weak_pmos and fast, and the array's periphery
+leaks more than the stretch goal at fast and weak_nmos.
 
 4.3 Whole macro
 ---------------
@@ -250,7 +268,32 @@ Note that the specification's read access row is judged on the nominal run
 at slow. Some mismatch samples are slower than its limit while still reading
 without error.
 
-4.6 Blocks
+4.6 Resting levels and low-supply hold
+--------------------------------------
+
+At weak_nmos an off LVT PMOS leaks about half of what an on LVT NMOS
+drives, so every core gate is ratioed. The nodes that gate a wordline, SEN,
+SE or the sense latch are held by 1.8 V devices instead of by width. Each
+row and dummy wordline select is shifted up to VDD18 before its wordline
+gate, so an unselected gate's PMOS is hard off. SE has a clamp to ground
+gated by PCH, the VDD18-level inverse of PCH_N, through precharge and idle
+cycles. When a read's access phase starts, PCH_N lifts the floating SEN
+about 30 mV over VDD through a small MIM capacitor, which keeps the SE
+inverters' PMOS off until the replica XOR pulls SEN down.
+
+The rest_hold testbench runs the critical column through an idle cycle and
+a read, measures how far each of those nodes rests from its rail, then
+stops CLK high and lowers VDD to 0.45 V for 10 us and checks every word.
+The NOR latch outputs of the sense amplifier are storage nodes and are
+judged by what they hold off, the up-shifter's held Q. The project's rows
+resting_level and low_supply_hold require the worst node within 50 mV and
+no word lost, in every sample at weak_nmos and at fast.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. hold begin
+   :end-before: .. hold end
+
+4.7 Blocks
 ----------
 
 .. include:: datasheet_tables.rst

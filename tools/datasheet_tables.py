@@ -402,6 +402,32 @@ def mismatch_table(run):
     return fragment("mismatch", sentence, simple_table(header, rows))
 
 
+def hold_table(run):
+    corners = run.specs["resting_level"]["corners"]
+    header = ["Figure", "Unit"] + [f"{corner}, least" for corner in corners] + \
+             [f"{corner}, greatest" for corner in corners]
+    rows = []
+    counts = []
+    for text, unit, name in [("Worst gating node off its rail", "mV", "rest_mv"),
+                             ("Wordlines off ground", "mV", "rest_wordline_mv"),
+                             ("SE, SEN and XOR outputs off their rail", "mV", "rest_sense_mv"),
+                             ("Sense latch outputs off ground", "mV", "latch_low_mv"),
+                             ("Cells that lost their data at 0.45 V", "cells", "hold_errors"),
+                             ("Smallest node split at 0.45 V", "mV", "hold_margin_mv")]:
+        least, greatest = [], []
+        for corner in corners:
+            samples = run.samples("rest_hold", corner)
+            values = [run.figure("rest_hold", name, sample) for sample in samples]
+            least.append(number(min(values)))
+            greatest.append(number(max(values)))
+            counts.append(len(samples))
+        rows.append([text, unit] + least + greatest)
+    sentence = (f"Over {min(counts)} fixed-seed mismatch samples at each corner, the "
+                f"critical column held the resting levels and the data in the next table "
+                f"({run.label()}). {netlist_sentence(run, ['rest_hold'])}")
+    return fragment("hold", sentence, simple_table(header, rows))
+
+
 def replica_table(run):
     entries = []
     for k in range(1, 5):
@@ -461,7 +487,8 @@ def seu_table(run):
 def current_table(run):
     entries = [
         ("Core current, reads and writes at 1 MHz", "uA", "macro", "core_ua"),
-        ("Array standby leakage", "uA", "standby", "array_ua"),
+        ("Array standby leakage, core and wells", "uA", "standby", "array_ua"),
+        ("Array standby leakage from the cell wells", "uA", "standby", "well_ua"),
     ]
     sentence = (f"The core supply current at each corner is given in the next table "
                 f"({run.label()}).")
@@ -551,6 +578,7 @@ def main():
         lines += macro_table(main_run)
         lines += column_table(main_run)
         lines += mismatch_table(main_run)
+        lines += hold_table(main_run)
         lines += model_table(main_run)
         lines += replica_table(main_run)
         lines += blocks_table(main_run)
