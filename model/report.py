@@ -59,6 +59,32 @@ def error_figures(condition, k, gap):
             "valid": int(ber >= VALID_PROBABILITY)}
 
 
+def margin_figures(built, outcomes, gap):
+    """The margin rule, calibrated at each sensed condition and read at each."""
+    sensed = {name: condition for name, condition in built.items() if condition.offset_own}
+    failed = [name for name in sensed if outcomes[name][1] is None]
+    worst = None
+    least = {1: None, 0: None}
+    for calibrated in sensed:
+        k = outcomes[calibrated][1]
+        if k is None:
+            continue
+        for read, condition in sensed.items():
+            one, zero = margins(condition, k, gap)
+            for margin, value in ((one, 1), (zero, 0)):
+                least[value] = margin if least[value] is None else min(least[value], margin)
+                if worst is None or margin < worst[0]:
+                    worst = (margin, calibrated, read, value, k)
+    figures = {"cal_fail": len(failed),
+               "k_final": outcomes["corner"][1] if outcomes["corner"][1] is not None else 0}
+    if worst is not None:
+        figures["margin_mv"] = 1e3 * worst[0]
+        figures["margin_one_mv"] = 1e3 * least[1]
+        figures["margin_zero_mv"] = 1e3 * least[0]
+        print(f"model: worst margin reading {worst[3]} at {worst[2]}, calibrated at {worst[1]}, k = {worst[4]}")
+    return figures
+
+
 def evaluate(simulated, transistor, gap):
     built = conditions(simulated)
     corner = built["corner"]
@@ -74,28 +100,8 @@ def evaluate(simulated, transistor, gap):
         100 * abs(corner.trip_time(k) - corner.t_replica[k]) / corner.t_replica[k] for k in (1, 2, 3, 4))
 
     # calibration and the margin rule over the ends of the range
-    sensed = {name: condition for name, condition in built.items() if condition.offset_own}
     outcomes = {name: calibrate(condition, gap) for name, condition in built.items()}
-    failed = [name for name in sensed if outcomes[name][1] is None]
-    worst = None
-    least = {1: None, 0: None}
-    for calibrated in sensed:
-        k = outcomes[calibrated][1]
-        if k is None:
-            continue
-        for read, condition in sensed.items():
-            one, zero = margins(condition, k, gap)
-            for margin, value in ((one, 1), (zero, 0)):
-                least[value] = margin if least[value] is None else min(least[value], margin)
-                if worst is None or margin < worst[0]:
-                    worst = (margin, calibrated, read, value, k)
-    figures["cal_fail"] = len(failed)
-    figures["k_final"] = outcomes["corner"][1] if outcomes["corner"][1] is not None else 0
-    if worst is not None:
-        figures["margin_mv"] = 1e3 * worst[0]
-        figures["margin_one_mv"] = 1e3 * least[1]
-        figures["margin_zero_mv"] = 1e3 * least[0]
-        print(f"model: worst margin reading {worst[3]} at {worst[2]}, calibrated at {worst[1]}, k = {worst[4]}")
+    figures.update(margin_figures(built, outcomes, gap))
 
     # spreads and sense errors at the corner
     figures["read_sigma_ln"] = corner.read_sigma
@@ -122,6 +128,17 @@ def evaluate(simulated, transistor, gap):
             figures["array_fail_log10"] = float(np.log10(max(row["array"], 1e-300)))
             figures["weakest_sigmas"] = row["weakest_sigmas"]
     return figures, curves
+
+
+def corner_figures(simulated, gap):
+    """The margin rule calibrated and read at the corner alone."""
+    corner = conditions({"corner": simulated["corner"]})["corner"]
+    figures = margin_figures({"corner": corner}, {"corner": calibrate(corner, gap)}, gap)
+    figures["read_sigma_ln"] = corner.read_sigma
+    figures["read_mean_ln"] = corner.read_mu
+    figures["check_mean_ln"] = corner.check_mu
+    figures["offset_sigma_mv"] = 1e3 * corner.offset_sigma
+    return figures
 
 
 def write_curves(path, curves):

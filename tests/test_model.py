@@ -2,18 +2,19 @@
 # test_model.py : known answers and bad inputs of the bitline model
 # ==============================================================================
 
+import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 from scipy.stats import norm
 
-from model import readout
+from model import decks, readout
 from model.bitline import swing_at, time_to
 from model.calibration import calibrate
 from model.column import integrated_noise, log_spread, wordline_lag
 from model.errors import SIGMAS, bit_error, read_one_failure
-from model.report import agreement
+from model.report import agreement, margin_figures
 
 VOLTAGE = np.linspace(0.0, 0.6, 601)
 
@@ -216,3 +217,109 @@ def test_timing_missing_setting_fails():
     text = "".join(f"t_dwl = 1e-8\nt_trip = 3e-8\nt_se = 4e-8\nk_done = {k}\n" for k in (1, 2, 4))
     with pytest.raises(readout.BenchOutputError):
         readout.timing(text, "test")
+
+
+# ------------------------------------------------------------------------------
+# Decks over several conditions
+# ------------------------------------------------------------------------------
+
+def test_settle_moves_sources_with_the_supply():
+    lines = decks.Point("end", 0, 0.66).settle(("vline", -0.05), ("vclk", (("0", 0), ("31n", 1))))
+    assert lines == ["option temp = 0", "alter vline dc = 0.61", "alter vclk pwl = [ 0 0 31n 0.66 ]"]
+
+
+def test_output_split_by_condition():
+    points = [decks.Point("corner", 70, 0.54), decks.Point("supply_50", 70, 0.5)]
+    text = ("i(vm0) = 1e-7\ncondition_done = corner\n"
+            "i(vm0) = 3e-7\ncondition_done = supply_50\n")
+    parts = decks.by_condition(text, "test", points)
+    assert readout.prints(parts["supply_50"], "test")["i(vm0)"] == 3e-7
+    assert readout.prints(parts["corner"], "test")["i(vm0)"] == 1e-7
+
+
+def test_output_missing_a_condition_fails():
+    points = [decks.Point("corner", 70, 0.54), decks.Point("supply_50", 70, 0.5)]
+    with pytest.raises(readout.BenchOutputError):
+        decks.by_condition("i(vm0) = 1e-7\ncondition_done = corner\n", "test", points)
+
+
+def sweep(vdd=0.6):
+    line = np.linspace(0, vdd, 121)
+    names = ["i(vmr)", "i(vmc)", "i(vml)", "i(vmo)", "i(vmd)", "i(vma)", "i(vms)"]
+    table = {name: 1e-7 * line for name in names}
+    table.update({"v-sweep": line, "v(xsx.x1)": vdd - 2 * line, "i(vmgr)": 2e-7 * line, "i(vmgd)": 3e-7 * line})
+    return table
+
+
+def test_one_sweep_gives_line_and_wordline_curves():
+    table, gates, trip = decks.curve_tables(sweep(), 0.6, "test")
+    # x1 = VDD - 2 V(line) crosses VDD/2 at V(line) = VDD/4
+    assert trip == pytest.approx(0.15, abs=1e-9)
+    assert gates["i(vmr)"][-1] == pytest.approx(2e-7 * 0.6)
+    assert gates["i(vmd)"][-1] == pytest.approx(3e-7 * 0.6)
+
+
+def test_sweep_without_wordline_curves_fails():
+    table = sweep()
+    del table["i(vmgd)"]
+    with pytest.raises(readout.BenchOutputError):
+        decks.curve_tables(table, 0.6, "test")
+
+
+def bench_conditions():
+    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench.conditions
+
+
+@pytest.mark.parametrize("temp, vdd, count, shared", [(27, 0.60, 11, []),
+                                                     (70, 0.54, 8, ["end_70c_54", "supply_54"])])
+def test_conditions_share_points(temp, vdd, count, shared):
+    points, alias, sensed = bench_conditions()(temp, vdd)
+    assert len(points) == count
+    assert [name for name, point in alias.items() if point == "corner" and name != "corner"] == shared
+    assert sensed == {"corner", "end_0c_54", "end_0c_66", "end_70c_54", "end_70c_66"} - set(shared)
+
+
+# ------------------------------------------------------------------------------
+# Margin rule
+# ------------------------------------------------------------------------------
+# With a swing proportional to strength, the rule gives
+#   margin 1 = a exp(mu - 3 sigma) - (gap - mean + 3 s)
+#   margin 0 = (gap - mean - 3 s) - droop
+
+class Linear:
+    offset_own = True
+    dummy_sigma = 0.0
+    read_mu, read_sigma = 0.0, 0.1
+    offset_mu, sense_sigma = 0.002, 0.004
+
+    def __init__(self, slope, droop):
+        self.slope = slope
+        self.droop = droop
+
+    def read_one_swing(self, k, strength, leakers, speed):
+        return np.atleast_1d(self.slope * strength)
+
+    def read_zero_droop(self, k, speed):
+        return self.droop
+
+
+@pytest.mark.parametrize("slope, droop, worst", [(0.12, 0.005, "one"), (0.2, 0.02, "zero")])
+def test_margin_rule_known_answer(slope, droop, worst):
+    condition = Linear(slope, droop)
+    figures = margin_figures({"corner": condition}, {"corner": (4, 3)}, 0.05)
+    one = slope * np.exp(-0.3) - (0.05 - 0.002 + 0.012)
+    zero = (0.05 - 0.002 - 0.012) - droop
+    assert figures["margin_one_mv"] == pytest.approx(1e3 * one, rel=1e-9)
+    assert figures["margin_zero_mv"] == pytest.approx(1e3 * zero, rel=1e-9)
+    assert figures["margin_mv"] == pytest.approx(1e3 * (one if worst == "one" else zero), rel=1e-9)
+    assert figures["k_final"] == 3
+
+
+def test_failed_calibration_gives_no_margin():
+    figures = margin_figures({"corner": Linear(0.12, 0.005)}, {"corner": (None, None)}, 0.05)
+    assert figures["cal_fail"] == 1
+    assert "margin_mv" not in figures
