@@ -12,9 +12,13 @@ step; R18 to R21 come from a hand-calculation review of the revised read
 budget. Rows R22 to R31 come from a review of the redesigned read path (the
 one-gate wordline, the shared SEN line, the integrating sense amplifier with
 its NOR latch, the check word and the drawn read path) that read only the
-specification and the changed plan and worked by hand calculation. Where a
-bench was then run to answer a row, the row names the run and its figure;
-the rest are open and stand in the pending list.
+specification and the changed plan and worked by hand calculation. Rows
+R36 to R50 come from a review of the built macro at every corner under
+mismatch, with single-cell and column runs, and from a hand-calculation
+review of the revised plan that followed it; only the rows that this
+design answers so far are kept here, and the others stand in the pending
+list. Where a bench was then run to answer a row, the row names the run and
+its figure; the rest are open and stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -325,4 +329,61 @@ the rest are open and stand in the pending list.
        nothing is extracted.
      - every testbench of the main configuration (ngspice warning
        "redefinition of .subckt up_shifter, ignored").
-
+   * - R36
+     - At weak_nmos the column SE inverter is a ratioed circuit: SE rests at
+       62 mV in precharge nominally, and in one column sample it rested at
+       0.30 V, the calibration ended in CAL_FAIL and both reads were wrong.
+     - blocker
+     - SE is clamped to ground by PCH, a VDD18-level signal, through
+       precharge and idle cycles, and PCH_N lifts the floating SEN about
+       30 mV over VDD as a read starts (design failure 22). The column
+       bench has a row with mismatch samples at weak_nmos, and k_final is
+       printed only after a calibration that passed.
+     - rest_hold bench at weak_nmos and fast, 20 samples each (row
+       resting_level); column bench at weak_nmos, 20 samples (row
+       column_weak_nmos).
+   * - R43
+     - CI took 103 minutes on 8 cores (692 CPU-minutes) against the
+       120-minute limit, with no room for more mismatch corners or a drawn
+       column.
+     - major
+     - The macro, column and model testbenches were cut in CPU time, the
+       read-stack fault moved to a short model testbench (model_cell), and
+       the runs that take longest start first. The README's run-time table
+       is made by tools/run_times.py from the clean-clone run.
+     - README run-time table.
+   * - R47
+     - Widths cannot give every ratioed core gate ten times more on current
+       than leakage at weak_nmos under mismatch without breaking the core
+       current row.
+     - major
+     - The wordline selects are shifted up to VDD18 and SE is held by a
+       1.8 V clamp and the SEN lift, so no width was added. The NOR latch
+       outputs of the sense amplifier are storage nodes and are judged by
+       the up-shifter's held Q; the DICE cells by the low-supply hold.
+     - rest_hold bench (rows resting_level and low_supply_hold).
+   * - R48
+     - The SE path must rest at its rail, stay fast after the trip and carry
+       a lighter RRBL, and these pull against each other.
+     - major
+     - The clamp releases with the access phase, and the SEN lift bounds SE
+       before the trip at about 2 ns more trip-to-SE delay at slow. A lighter
+       RRBL is not part of this design.
+     - sense_xor bench at every corner (row xor_trip_to_se); rest_hold
+       bench.
+   * - R49
+     - The runs that the plan keeps already add up to 490 to 690 CPU-minutes
+       before the new mismatch samples.
+     - major
+     - The same cuts as R43; every run's time is measured and listed.
+     - README run-time table.
+   * - R50
+     - At weak_nmos a dice_cell with its wells on VDD loses its data below
+       about 0.46 V, and the array leaks 72.9 uA at fast.
+     - major
+     - The cells' PMOS wells are on VDD18 through the VNW port (design
+       failure 20). The slower PMOS recovery after a strike at weak_pmos
+       makes one struck read wrong there without flipping the cell (design
+       failure 21).
+     - standby and seu benches at every corner; rest_hold bench at
+       weak_nmos and fast (row low_supply_hold).

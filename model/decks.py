@@ -244,7 +244,8 @@ def curve_tables(table, vdd, where):
 # 31 ns, after the precharge gate has risen. A supply at which SE is high or
 # DWL0 is over half VDD before that edge gives no read. SEN carries sixteen
 # sense amplifiers. The data wordline has the same gate, so t = 0 of the
-# model is the 50% point of DWL0.
+# model is the 50% point of DWL0. An unselected gate's select sits at VDD18,
+# as the macro's up-shifted selects do.
 
 def timing_body(points, trips, replica):
     lines = [replica,
@@ -253,7 +254,7 @@ def timing_body(points, trips, replica):
         "xbp pch_src 0 0 vdd18 vdd18 pch_n sky130_fd_sc_hd__buf_2",
         "vclk clk_src 0 pwl(0 0 30n 0 31n {vdd})",
         "xck clk_src clk vdd 0 phase_control_drv",
-        "vsb1 sb1 0 0", "vsb2 sb2 0 0", "vsb3 sb3 0 0",
+        "vsb1 sb1 0 0", "vsb2 sb2 0 0", "vsb3 sb3 0 0", ".csparam high18 = {vdd18}",
         "xw0 0 clk dwl0 vdd 0 phase_control_wl_gate",
         "xw1 sb1 clk dwl1 vdd 0 phase_control_wl_gate",
         "xw2 sb2 clk dwl2 vdd 0 phase_control_wl_gate",
@@ -261,7 +262,7 @@ def timing_body(points, trips, replica):
         "xrep dwl0 dwl1 dwl2 dwl3 pch_n sen vdd 0 replica",
         "cw_sen sen 0 62f",
     ]
-    lines += [f"xsa{i} vdd vref sen o{i} ob{i} vdd 0 sense_amp" for i in range(16)]
+    lines += [f"xsa{i} vdd vref sen se{i} o{i} ob{i} vdd 0 sense_amp" for i in range(16)]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for point in points:
         vdd, trip = point.vdd, trips[point.name]
@@ -269,10 +270,10 @@ def timing_body(points, trips, replica):
         lines += point.settle(("vvdd", 0.0), ("vvref", -0.05),
                               ("vclk", (("0", 0), ("30n", 0), ("31n", 1))))
         for k in (1, 2, 3, 4):
-            selects = [0 if i < k else vdd for i in (1, 2, 3)]
+            selects = ["0" if i < k else "$&high18" for i in (1, 2, 3)]
             lines += [f"alter vsb{i} dc = {selects[i - 1]}" for i in (1, 2, 3)]
-            lines += ["delete all", "save dwl0 xrep.rrbl xsa0.se",
-                      f"stop when v(xsa0.se) > {high:.6g}",
+            lines += ["delete all", "save dwl0 xrep.rrbl se0",
+                      f"stop when v(se0) > {high:.6g}",
                       "tran 0.05n 3u 0 0.5n",
                       "let rest = time[length(time) - 1] lt 31e-9",
                       "if rest eq 0",
@@ -284,7 +285,7 @@ def timing_body(points, trips, replica):
                       "else",
                       f"meas tran t_dwl when v(dwl0)={half:.6g} rise=1",
                       f"meas tran t_trip when v(xrep.rrbl)={trip:.6g} fall=1",
-                      f"meas tran t_se when v(xsa0.se)={half:.6g} rise=1",
+                      f"meas tran t_se when v(se0)={half:.6g} rise=1",
                       "print t_dwl t_trip t_se",
                       "end",
                       f"echo k_done = {k}"]
@@ -331,7 +332,7 @@ def charge_body(points, trips, column, replica):
     words = " ".join("0" for _ in range(32))
     lines = [column, replica,
              "vvdd vdd 0 {vdd}", "vvdd18 vdd18 0 {vdd18}", "vvref vref 0 {vdd-0.05}",
-             f"xcol 0 0 vdd18 vdd vref q {words} vdd vdd18 vdd18 0 rbl column_rbl",
+             f"xcol 0 0 vdd18 0 vdd vref q {words} vdd vdd18 vdd18 0 rbl column_rbl",
              "vrbl rbl 0 pwl(0 {vdd} 10n {vdd} 40n {vdd} 60n {vdd})",
              "xrep 0 0 0 0 vdd18 vdd vdd 0 rrbl replica_rrbl",
              "vrrbl rrbl 0 pwl(0 {vdd} 10n {vdd} 40n {vdd} 60n {vdd})"]
@@ -390,7 +391,7 @@ def offset_body(points):
                   f"xcr{i} rbl{i} 0 sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8",
                   f"xcf{i} refl{i} 0 sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8",
                   f"cwr{i} rbl{i} 0 20f", f"cwf{i} refl{i} 0 20f",
-                  f"xsa{i} rbl{i} refl{i} sen{i % 2} out{i} outb{i} vdd 0 sense_amp"]
+                  f"xsa{i} rbl{i} refl{i} sen{i % 2} se{i} out{i} outb{i} vdd 0 sense_amp"]
     apart = "abs(v(out0)-v(outb0))"
     for i in range(1, AMPLIFIERS):
         apart = f"min({apart}, abs(v(out{i})-v(outb{i})))"
@@ -411,7 +412,7 @@ def offset_body(points):
         for i in range(AMPLIFIERS):
             lines += [f"if v(out{i})[last] gt v(outb{i})[last]", f"let low[{i}] = middle[{i}]",
                       "else", f"let high[{i}] = middle[{i}]", "end"]
-        lines += [f"meas tran t_se when v(xsa0.se)={vdd / 2:.6g} rise=1",
+        lines += [f"meas tran t_se when v(se0)={vdd / 2:.6g} rise=1",
                   f"meas tran t_first when v(first)={vdd / 2:.6g} fall=1",
                   "let integration = t_first - t_se", "print integration",
                   "destroy all", "let count = count + 1", "end"]
@@ -447,7 +448,7 @@ def noise_body(points, probe):
         "vvdd vdd 0 {vdd}", "vvref vref 0 {vdd-0.05}", "vsen sen 0 0",
         "vrbl rbl 0 dc {vdd-0.05} ac 1",
         "vhold hold 0 {0.75*vdd}", "vma hold da 0", "vmb hold db 0",
-        "xn rbl vref sen out outb vdd 0 da db sense_amp_probe",
+        "xn rbl vref sen se out outb vdd 0 da db sense_amp_probe",
         "hna na 0 vma 1", "hnb nb 0 vmb 1",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for point in points:
