@@ -4,7 +4,7 @@
 
 .param period    = 1u
 .param release   = {0.25*period}
-.param run_limit = {24*period}
+.param run_limit = {22*period}
 .param tmax      = 8n
 
 * ------------------------------------------------------------------------------
@@ -44,14 +44,17 @@ xdut clk ce we a0 a1 a2 a3
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
-* The run stops as soon as SEQ_DONE rises; run_limit only bounds a sequence
-* that never ends. The scored cycles follow the rising edge of SCORE: write 0,
-* read 0, write 1, read 1, one falling clock edge each.
+* The run stops when SEQ_DONE rises, on the falling edge that closes the
+* window of the read of 1. run_limit only bounds a sequence that never ends,
+* a cycle past the longest calibration and its scored cycles. The scored
+* cycles start on the rising edge of SCORE, which is CAL_DONE. They write 0,
+* read 0, write 1 and read 1, one falling clock edge each.
 *
 * Each measure that can fail starts from -1, and a figure is printed only
-* when all that it rests on was found. errors then gains 100 for a sequence that did not end
-* or a figure that could not be measured, and 2 for a calibration that failed
-* or did not end.
+* when all that it rests on was found. cal_clocks and k_final are printed
+* only after a calibration that passed, and cal_fail in every run. errors then gains 100
+* for a sequence that did not end or a figure that could not be measured,
+* and 2 for a calibration that failed or did not end.
 
 .csparam cycle  = {period}
 .csparam tmax   = {tmax}
@@ -89,16 +92,18 @@ meas tran t_cal_done when v(cal_done)=$&half18 rise=1
 
 let last     = length(time) - 1
 let finished = t_seq_done gt 0
-let cal_ok   = (t_cal_done gt 0) & (v(cal_fail)[last] lt half18)
+let cal_ok   = (v(cal_done)[last] gt half18) & (v(cal_fail)[last] lt half18)
 let wrong    = (v(err0)[last] gt half18) + 2*(v(err1)[last] gt half18)
 
-if t_cal_done gt 0
+if cal_ok & (t_cal_done gt 0)
   meas tran t_cal_start when v(cal_rst_n)=$&half18 rise=1
   let cal_clocks = floor((t_cal_done - t_cal_start)/cycle) + 1
-  let k_final    = 2*(v(k1)[last] gt half18) + (v(k0)[last] gt half18) + 1
   echo "cal_clocks = $&cal_clocks"
+  let k_final = 2*(v(k1)[last] gt half18) + (v(k0)[last] gt half18) + 1
   echo "k_final = $&k_final"
 end
+let cal_failed = 1 - cal_ok
+echo "cal_fail = $&cal_failed"
 
 if t_seq_done gt 0
   * scored cycles

@@ -45,8 +45,9 @@ xdut clk ce we a0 a1 a2 a3
 * Run and figures
 * ------------------------------------------------------------------------------
 * The run stops as soon as SEQ_DONE rises; run_limit only bounds a sequence
-* that never ends. The reads at k = 1 to 4 follow the rising edge of MARK,
-* one falling clock edge each.
+* that never ends. The reads follow the rising edge of MARK, one falling clock
+* edge each, at k = 1 to 4 or, in a run whose driver is given +k=N, at k = N
+* alone. The k of the first read comes from the RSEL pins.
 *
 * Each measure that can fail starts from -1, and the figures of a read are
 * printed only when SE rose in its access phase. swing_growth is the swing
@@ -63,7 +64,7 @@ xdut clk ce we a0 a1 a2 a3
 
 .control
 set num_threads=1
-save clk mark seq_done wrong1 wrong2 wrong3 wrong4
+save clk mark seq_done wrong1 wrong2 wrong3 wrong4 rsel0 rsel1
 save xdut.xarr.xcol15.xsa.se xdut.xarr.xcol15.rbl
 
 stop when v(seq_done) > $&high18
@@ -79,23 +80,34 @@ if t_seq_done gt 0
   let swings = vector(4)
   let found = 0
 
+  * k of the first read and number of reads
+  let t_first = t_mark + cycle/4
+  meas tran rsel1_first find v(rsel1) at=$&t_first
+  meas tran rsel0_first find v(rsel0) at=$&t_first
+  let k_first = 2*(rsel1_first gt half18) + (rsel0_first gt half18) + 1
+  let reads   = floor((t_seq_done - t_mark)/cycle + 0.5)
+
   foreach k 1 2 3 4
-    let t_se = -1
-    meas tran t_read when v(clk)=$&half18 fall=$k from=$&t_mark
-    let t_read_end = t_read + cycle/2
-    meas tran t_se when v(xdut.xarr.xcol15.xsa.se)=$&half rise=1 from=$&t_read to=$&t_read_end
-    if t_se gt 0
-      meas tran rbl_at_se find v(xdut.xarr.xcol15.rbl) at=$&t_se
-      let se_ns    = (t_se - t_read)*1e9
-      let swing_mv = (supply - rbl_at_se)*1e3
-      echo "se_ns_k$k = $&se_ns"
-      echo "swing_mv_k$k = $&swing_mv"
-      let swings[$k - 1] = swing_mv
-      let found = found + 1
+    let position = $k - k_first + 1
+    if (position ge 1) & (position le reads)
+      let t_se   = -1
+      let t_from = t_mark + (position - 1)*cycle
+      meas tran t_read when v(clk)=$&half18 fall=1 from=$&t_from
+      let t_read_end = t_read + cycle/2
+      meas tran t_se when v(xdut.xarr.xcol15.xsa.se)=$&half rise=1 from=$&t_read to=$&t_read_end
+      if t_se gt 0
+        meas tran rbl_at_se find v(xdut.xarr.xcol15.rbl) at=$&t_se
+        let se_ns    = (t_se - t_read)*1e9
+        let swing_mv = (supply - rbl_at_se)*1e3
+        echo "se_ns_k$k = $&se_ns"
+        echo "swing_mv_k$k = $&swing_mv"
+        let swings[$k - 1] = swing_mv
+        let found = found + 1
+      end
+      let wrong_k = (v(wrong$k)[last] gt half18)
+      echo "wrong_k$k = $&wrong_k"
+      let wrong = wrong + wrong_k
     end
-    let wrong_k = (v(wrong$k)[last] gt half18)
-    echo "wrong_k$k = $&wrong_k"
-    let wrong = wrong + wrong_k
   end
 
   echo "wrong_reads = $&wrong"

@@ -9,12 +9,14 @@ of the temperature and supply range, with the corner's process, and read at
 the opposite one: 0.66 V and 70 C against 0.54 V and 0 C, and 0.66 V and 0 C
 against 0.54 V and 70 C.
 Word 0 of the column is a weak cell. It is written and read with both values
-at the end where calibration ran, then the k sweep reads its 1 at the other
-end, where the read at the k that calibration chose is scored. Each pair is
-run both ways, and cross_errors counts every wrong read and every failed
-calibration. The weak cell is dice_cell with its read stack made of three
-devices (1, 0.7 and 0.7 um), which carry 0.52 to 0.58 of the nominal stack
-current at the five corners, in place of a cell 3 sigma weak.
+at the end where calibration ran, then the k sweep deck reads its 1 at the
+other end, at the k that calibration chose alone. Each pair is run both ways,
+and cross_errors counts every wrong read and every failed calibration. A
+calibration that fails leaves its way without a read, as it chose no k, and
+the errors of its column run already count it. The weak cell is dice_cell
+with its read stack made of three devices (1, 0.7 and 0.7 um), which carry
+0.52 to 0.58 of the nominal stack current at the five corners, in place of a
+cell 3 sigma weak.
 """
 
 import os
@@ -36,6 +38,8 @@ WAYS = [
     ("hot_low", "cold_high"),
 ]
 OPTIONS = ".option method=gear klu reltol=2e-3"
+SWEEP_IMAGE = re.compile(r'"[^"\s]*/column_sweep\.vvp"')
+SWEEP_DRIVER = "column_sweep_cosim.spice"
 
 
 def fail(message):
@@ -75,14 +79,17 @@ def run(work, name, text):
         status = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT,
                                 cwd=work).returncode
     output = log.read_text()
-    if status != 0 or re.search(r"^\s*(Error|ERROR)\s*:", output, re.M):
+    # A measure that finds no crossing is a result the decks count, not a failure.
+    if status != 0 or re.search(r"^\s*(Error|ERROR)\s*:(?!\s*measure\b)", output, re.M):
         fail(f"ngspice failed in {name}; see {log}")
     return output
 
 
-def figure(output, name, where):
+def figure(output, name, where, optional=False):
     found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.M)
     if not found:
+        if optional:
+            return None
         fail(f"{where} printed no {name}")
     return float(found[-1])
 
@@ -113,24 +120,40 @@ def main():
     def bench(name):
         return resolved(root / "benches" / name)
 
+    def one_read(k):
+        """The k sweep deck with its driver told to read at k alone."""
+        driver = (work / SWEEP_DRIVER).read_text()
+        if SWEEP_IMAGE.search(driver) is None:
+            fail(f"{SWEEP_DRIVER} names no column_sweep.vvp")
+        copy = work / f"column_sweep_cosim_k{k}.spice"
+        copy.write_text(SWEEP_IMAGE.sub(rf'\g<0> "+k={k}"', driver))
+        return sweep.replace(str(work / SWEEP_DRIVER), str(copy))
+
     calibrate, sweep = bench("column.sp"), bench("column_k.sp")
+    if str(work / SWEEP_DRIVER) not in sweep:
+        fail(f"column_k.sp does not include {SWEEP_DRIVER}")
     errors = 0
     for first, second in WAYS:
         temp, vdd = ENDS[first]
         head = corner_header(header, temp, vdd) + f".include {cells_file}\n"
         output = run(work, f"calibrate_{first}", head + calibrate.split("\n", 1)[1])
-        k_final = int(figure(output, "k_final", f"calibration at {first}"))
         at_calibration = int(figure(output, "errors", f"calibration at {first}"))
-        print(f"k_cal_{first} = {k_final}")
+        cal_fail = int(figure(output, "cal_fail", f"calibration at {first}"))
+        print(f"cal_fail_{first} = {cal_fail}")
         print(f"weak_errors_at_{first} = {at_calibration}")
         errors += at_calibration
+        if cal_fail:
+            continue
+        k_final = int(figure(output, "k_final", f"calibration at {first}"))
+        print(f"k_cal_{first} = {k_final}")
 
         temp, vdd = ENDS[second]
         head = corner_header(header, temp, vdd) + f".include {cells_file}\n"
-        output = run(work, f"read_{second}", head + sweep.split("\n", 1)[1])
+        output = run(work, f"read_{second}", head + one_read(k_final).split("\n", 1)[1])
         wrong = int(figure(output, f"wrong_k{k_final}", f"weak-cell read at {second}"))
-        swing = figure(output, f"swing_mv_k{k_final}", f"weak-cell read at {second}")
-        print(f"weak_swing_mv_{first}_to_{second} = {swing}")
+        swing = figure(output, f"swing_mv_k{k_final}", f"weak-cell read at {second}", True)
+        if swing is not None:
+            print(f"weak_swing_mv_{first}_to_{second} = {swing}")
         errors += wrong
     print(f"cross_errors = {errors}")
 

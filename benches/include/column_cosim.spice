@@ -40,10 +40,8 @@ acolumn_pins [ column_ce column_we column_a3 column_a2 column_a1 column_a0
 + column_d8 column_d7 column_d6 column_d5 column_d4 column_d3 column_d2
 + column_d1 column_d0 column_rsel1 column_rsel0 ]
 + [ column_ce_drv column_we_drv column_a3_drv column_a2_drv column_a1_drv
-+ column_a0_drv column_d15_drv column_d14_drv column_d13_drv column_d12_drv
-+ column_d11_drv column_d10_drv column_d9_drv column_d8_drv column_d7_drv
-+ column_d6_drv column_d5_drv column_d4_drv column_d3_drv column_d2_drv
-+ column_d1_drv column_d0_drv column_rsel1_drv column_rsel0_drv ]
++ column_a0_drv column_d15_drv d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1
++ d0 column_rsel1_drv column_rsel0_drv ]
 + column_dac
 
 acolumn_status [ column_cal_done column_cal_fail column_cal_rst_n
@@ -60,6 +58,10 @@ acolumn_status [ column_cal_done column_cal_fail column_cal_rst_n
 * Each macro pin is driven by a kit buffer from vdd18, so the macro sees real
 * edges and a real source impedance rather than the ideal bridge. signoff drops
 * a deck's own include of the kit's cells and supplies the buffer itself.
+*
+* D0 to D14 are driven by the bridge alone. Their latches feed columns that
+* the critical macro leaves out, and buffers there, 90 of some 1700
+* transistors, moved no figure.
 
 xcolumn_ce    column_ce_drv    0 0 vdd18 vdd18 ce    sky130_fd_sc_hd__buf_2
 xcolumn_we    column_we_drv    0 0 vdd18 vdd18 we    sky130_fd_sc_hd__buf_2
@@ -68,20 +70,5 @@ xcolumn_a2    column_a2_drv    0 0 vdd18 vdd18 a2    sky130_fd_sc_hd__buf_2
 xcolumn_a1    column_a1_drv    0 0 vdd18 vdd18 a1    sky130_fd_sc_hd__buf_2
 xcolumn_a0    column_a0_drv    0 0 vdd18 vdd18 a0    sky130_fd_sc_hd__buf_2
 xcolumn_d15   column_d15_drv   0 0 vdd18 vdd18 d15   sky130_fd_sc_hd__buf_2
-xcolumn_d14   column_d14_drv   0 0 vdd18 vdd18 d14   sky130_fd_sc_hd__buf_2
-xcolumn_d13   column_d13_drv   0 0 vdd18 vdd18 d13   sky130_fd_sc_hd__buf_2
-xcolumn_d12   column_d12_drv   0 0 vdd18 vdd18 d12   sky130_fd_sc_hd__buf_2
-xcolumn_d11   column_d11_drv   0 0 vdd18 vdd18 d11   sky130_fd_sc_hd__buf_2
-xcolumn_d10   column_d10_drv   0 0 vdd18 vdd18 d10   sky130_fd_sc_hd__buf_2
-xcolumn_d9    column_d9_drv    0 0 vdd18 vdd18 d9    sky130_fd_sc_hd__buf_2
-xcolumn_d8    column_d8_drv    0 0 vdd18 vdd18 d8    sky130_fd_sc_hd__buf_2
-xcolumn_d7    column_d7_drv    0 0 vdd18 vdd18 d7    sky130_fd_sc_hd__buf_2
-xcolumn_d6    column_d6_drv    0 0 vdd18 vdd18 d6    sky130_fd_sc_hd__buf_2
-xcolumn_d5    column_d5_drv    0 0 vdd18 vdd18 d5    sky130_fd_sc_hd__buf_2
-xcolumn_d4    column_d4_drv    0 0 vdd18 vdd18 d4    sky130_fd_sc_hd__buf_2
-xcolumn_d3    column_d3_drv    0 0 vdd18 vdd18 d3    sky130_fd_sc_hd__buf_2
-xcolumn_d2    column_d2_drv    0 0 vdd18 vdd18 d2    sky130_fd_sc_hd__buf_2
-xcolumn_d1    column_d1_drv    0 0 vdd18 vdd18 d1    sky130_fd_sc_hd__buf_2
-xcolumn_d0    column_d0_drv    0 0 vdd18 vdd18 d0    sky130_fd_sc_hd__buf_2
 xcolumn_rsel1 column_rsel1_drv 0 0 vdd18 vdd18 rsel1 sky130_fd_sc_hd__buf_2
 xcolumn_rsel0 column_rsel0_drv 0 0 vdd18 vdd18 rsel0 sky130_fd_sc_hd__buf_2

@@ -39,10 +39,8 @@ asweep_pins [ sweep_ce sweep_we sweep_a3 sweep_a2 sweep_a1 sweep_a0 sweep_d15
 + sweep_d6 sweep_d5 sweep_d4 sweep_d3 sweep_d2 sweep_d1 sweep_d0 sweep_rsel1
 + sweep_rsel0 ]
 + [ sweep_ce_drv sweep_we_drv sweep_a3_drv sweep_a2_drv sweep_a1_drv
-+ sweep_a0_drv sweep_d15_drv sweep_d14_drv sweep_d13_drv sweep_d12_drv
-+ sweep_d11_drv sweep_d10_drv sweep_d9_drv sweep_d8_drv sweep_d7_drv
-+ sweep_d6_drv sweep_d5_drv sweep_d4_drv sweep_d3_drv sweep_d2_drv
-+ sweep_d1_drv sweep_d0_drv sweep_rsel1_drv sweep_rsel0_drv ]
++ sweep_a0_drv sweep_d15_drv d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1
++ d0 sweep_rsel1_drv sweep_rsel0_drv ]
 + sweep_dac
 
 asweep_status [ sweep_mark sweep_seq_done sweep_wrong4 sweep_wrong3
@@ -59,6 +57,10 @@ asweep_status [ sweep_mark sweep_seq_done sweep_wrong4 sweep_wrong3
 * Each macro pin is driven by a kit buffer from vdd18, so the macro sees real
 * edges and a real source impedance rather than the ideal bridge. signoff drops
 * a deck's own include of the kit's cells and supplies the buffer itself.
+*
+* D0 to D14 are driven by the bridge alone. Their latches feed columns that
+* the critical macro leaves out, and buffers there, 90 of some 1700
+* transistors, moved no figure.
 
 xsweep_ce    sweep_ce_drv    0 0 vdd18 vdd18 ce    sky130_fd_sc_hd__buf_2
 xsweep_we    sweep_we_drv    0 0 vdd18 vdd18 we    sky130_fd_sc_hd__buf_2
@@ -67,20 +69,5 @@ xsweep_a2    sweep_a2_drv    0 0 vdd18 vdd18 a2    sky130_fd_sc_hd__buf_2
 xsweep_a1    sweep_a1_drv    0 0 vdd18 vdd18 a1    sky130_fd_sc_hd__buf_2
 xsweep_a0    sweep_a0_drv    0 0 vdd18 vdd18 a0    sky130_fd_sc_hd__buf_2
 xsweep_d15   sweep_d15_drv   0 0 vdd18 vdd18 d15   sky130_fd_sc_hd__buf_2
-xsweep_d14   sweep_d14_drv   0 0 vdd18 vdd18 d14   sky130_fd_sc_hd__buf_2
-xsweep_d13   sweep_d13_drv   0 0 vdd18 vdd18 d13   sky130_fd_sc_hd__buf_2
-xsweep_d12   sweep_d12_drv   0 0 vdd18 vdd18 d12   sky130_fd_sc_hd__buf_2
-xsweep_d11   sweep_d11_drv   0 0 vdd18 vdd18 d11   sky130_fd_sc_hd__buf_2
-xsweep_d10   sweep_d10_drv   0 0 vdd18 vdd18 d10   sky130_fd_sc_hd__buf_2
-xsweep_d9    sweep_d9_drv    0 0 vdd18 vdd18 d9    sky130_fd_sc_hd__buf_2
-xsweep_d8    sweep_d8_drv    0 0 vdd18 vdd18 d8    sky130_fd_sc_hd__buf_2
-xsweep_d7    sweep_d7_drv    0 0 vdd18 vdd18 d7    sky130_fd_sc_hd__buf_2
-xsweep_d6    sweep_d6_drv    0 0 vdd18 vdd18 d6    sky130_fd_sc_hd__buf_2
-xsweep_d5    sweep_d5_drv    0 0 vdd18 vdd18 d5    sky130_fd_sc_hd__buf_2
-xsweep_d4    sweep_d4_drv    0 0 vdd18 vdd18 d4    sky130_fd_sc_hd__buf_2
-xsweep_d3    sweep_d3_drv    0 0 vdd18 vdd18 d3    sky130_fd_sc_hd__buf_2
-xsweep_d2    sweep_d2_drv    0 0 vdd18 vdd18 d2    sky130_fd_sc_hd__buf_2
-xsweep_d1    sweep_d1_drv    0 0 vdd18 vdd18 d1    sky130_fd_sc_hd__buf_2
-xsweep_d0    sweep_d0_drv    0 0 vdd18 vdd18 d0    sky130_fd_sc_hd__buf_2
 xsweep_rsel1 sweep_rsel1_drv 0 0 vdd18 vdd18 rsel1 sky130_fd_sc_hd__buf_2
 xsweep_rsel0 sweep_rsel0_drv 0 0 vdd18 vdd18 rsel0 sky130_fd_sc_hd__buf_2

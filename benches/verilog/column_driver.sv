@@ -29,7 +29,7 @@ module column_driver (
     wire  [1:0]  rsel;
     wire         cal_done;
     wire         cal_fail;
-    logic        cal_rst_n;
+    wire         cal_rst_n;
     wire         score;
     wire         seq_done;
     logic [1:0]  errors;
@@ -83,13 +83,6 @@ module column_driver (
     localparam logic [15:0] ZEROS      = 16'h0000;
 
     typedef enum logic [2:0] {
-        POWER_UP,
-        CALIBRATE,
-        SCORE,
-        FINISHED
-    } phase_t;
-
-    typedef enum logic [2:0] {
         WRITE_ZERO,
         READ_ZERO,
         WRITE_ONE,
@@ -97,18 +90,23 @@ module column_driver (
         HOLD
     } score_t;
 
-    phase_t     phase;
     score_t     step;
+    logic       finished;
 
-    assign score    = (phase == SCORE) || (phase == FINISHED);
-    assign seq_done = (phase == FINISHED);
+    // The controller leaves reset with the bench, a quarter clock before its
+    // first rising edge, so that the release never coincides with a clock edge.
+    assign cal_rst_n = rst_n;
+    assign score     = cal_done;
+    assign seq_done  = finished;
 
     // ---------------------------------------------------------------------------
     // Macro pins
     // ---------------------------------------------------------------------------
+    // The user pins hold the write of 0 until CAL_DONE hands them the macro, so
+    // the scored cycles start on the edge that ends the calibration.
 
     always_comb begin
-        user_ce = (phase == SCORE) && (step != HOLD);
+        user_ce = (step != HOLD);
         user_we = (step == WRITE_ZERO) || (step == WRITE_ONE);
         user_a  = SCORE_WORD;
         user_d  = (step == WRITE_ONE) ? ONES : ZEROS;
@@ -129,7 +127,6 @@ module column_driver (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase   <= POWER_UP;
             step    <= WRITE_ZERO;
             errors  <= 2'd0;
             written <= 15'd0;
@@ -137,45 +134,33 @@ module column_driver (
             if (controller_ce && controller_we)
                 written <= controller_d[14:0];
 
-            case (phase)
-                POWER_UP: phase <= CALIBRATE;
-
-                CALIBRATE: begin
-                    if (cal_done)
-                        phase <= SCORE;
-                end
-
-                SCORE: begin
-                    case (step)
-                        WRITE_ZERO: step <= READ_ZERO;
-                        READ_ZERO: begin
-                            if (q15 !== 1'b0)
-                                errors <= errors + 2'd1;
-                            step <= WRITE_ONE;
-                        end
-                        WRITE_ONE: step <= READ_ONE;
-                        READ_ONE: begin
-                            if (q15 !== 1'b1)
-                                errors <= errors + 2'd1;
-                            step <= HOLD;
-                        end
-                        default: phase <= FINISHED;
-                    endcase
-                end
-
-                default: phase <= FINISHED;
-            endcase
+            if (cal_done) begin
+                case (step)
+                    WRITE_ZERO: step <= READ_ZERO;
+                    READ_ZERO: begin
+                        if (q15 !== 1'b0)
+                            errors <= errors + 2'd1;
+                        step <= WRITE_ONE;
+                    end
+                    WRITE_ONE: step <= READ_ONE;
+                    READ_ONE: begin
+                        if (q15 !== 1'b1)
+                            errors <= errors + 2'd1;
+                        step <= HOLD;
+                    end
+                    default: step <= HOLD;
+                endcase
+            end
         end
     end
 
-    // The controller leaves reset on the falling edge of the first idle cycle,
-    // half a clock before its first rising edge, so that the release never
-    // coincides with a clock edge.
+    // SEQ_DONE rises on the falling edge after the read of 1 is scored, where
+    // the deck's window for a late Q15 closes and the run stops.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
-            cal_rst_n <= 1'b0;
-        else if (phase == CALIBRATE)
-            cal_rst_n <= 1'b1;
+            finished <= 1'b0;
+        else if (step == HOLD)
+            finished <= 1'b1;
     end
 
 endmodule

@@ -38,10 +38,10 @@ module column_sweep (
     // Sequence
     // ---------------------------------------------------------------------------
     // The deck starts words 0 to 14 holding ones and word 15 holding zeros;
-    // word 0 is read once at each RSEL from 0 to 3.
+    // word 0 is read once at each RSEL from 0 to 3. A run given +k=N reads it
+    // at k = N alone, as the read at a calibrated k needs nothing more.
 
     localparam logic [3:0]  READ_WORD  = 4'd0;
-    localparam logic [1:0]  RSEL_LAST  = 2'd3;
     localparam logic [15:0] ZEROS      = 16'h0000;
 
     typedef enum logic [1:0] {
@@ -51,6 +51,18 @@ module column_sweep (
     } phase_t;
 
     phase_t     phase;
+    logic [1:0] rsel_first;
+    logic [1:0] rsel_last;
+    integer     k_only;
+
+    initial begin
+        rsel_first = 2'd0;
+        rsel_last  = 2'd3;
+        if ($value$plusargs("k=%d", k_only) && k_only >= 1 && k_only <= 4) begin
+            rsel_first = 2'(k_only - 1);
+            rsel_last  = 2'(k_only - 1);
+        end
+    end
 
     assign mark     = (phase == SWEEP) || (phase == FINISHED);
     assign seq_done = (phase == FINISHED);
@@ -79,11 +91,14 @@ module column_sweep (
             wrong <= 4'd0;
         end else begin
             case (phase)
-                POWER_UP: phase <= SWEEP;
+                POWER_UP: begin
+                    phase <= SWEEP;
+                    rsel  <= rsel_first;
+                end
 
                 SWEEP: begin
                     wrong[rsel] <= (q15 !== 1'b1);
-                    if (rsel == RSEL_LAST)
+                    if (rsel == rsel_last)
                         phase <= FINISHED;
                     rsel <= rsel + 2'd1;
                 end
