@@ -47,7 +47,7 @@ def main():
         (f"WWL15\n{waves['xdut.wwl15'].max():.2f} V", waves["xdut.wwl15"],
          waves["xdut.wwl15"].max()),
         (f"RWL15\n{vdd:.2f} V", waves["xdut.rwl15"], vdd),
-        (f"SE\n{vdd:.2f} V", waves["xdut.xarr.xcol15.xsa.se"], vdd),
+        (f"SE\n{vdd:.2f} V", waves["xdut.xarr.xcol15.se"], vdd),
         (f"Q15\n{vdd18:.2f} V", waves["q15"], vdd18),
         (f"CAL_DONE\n{vdd18:.2f} V", waves["cal_done"], vdd18),
     ]

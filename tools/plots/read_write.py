@@ -54,7 +54,7 @@ def main():
         (f"X1 word 0\n{vdd:.2f} V", waves["xdut.xarr.xcol15.xc0.x1"], vdd),
         (f"RWL0\n{vdd:.2f} V", waves["xdut.rwl0"], vdd),
         (f"RBL\n{vdd:.2f} V", waves["xdut.xarr.xcol15.rbl"], vdd),
-        (f"SE\n{vdd:.2f} V", waves["xdut.xarr.xcol15.xsa.se"], vdd),
+        (f"SE\n{vdd:.2f} V", waves["xdut.xarr.xcol15.se"], vdd),
         (f"Q15\n{vdd18:.2f} V", waves["q15"], vdd18),
     ]
 
