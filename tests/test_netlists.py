@@ -118,8 +118,8 @@ def test_critical_array_keeps_one_column_and_loads():
     critical = gen_netlists.array([15])
     assert len(re.findall(r" column$", critical, re.M)) == 1
     assert "XCOL15" in critical
-    assert len(re.findall(r"^XLS\d+[PN] \S+ SEN ", critical, re.M)) == 30
-    assert len(re.findall(r"^XLR\d+_\d+ VSS RWL\d+ ", critical, re.M)) == 15 * 16
+    assert len(re.findall(r"^XLS[PN] \S+ SEN .* m=15$", critical, re.M)) == 2
+    assert len(re.findall(r"^XLR\d+ VSS RWL\d+ .* m=15$", critical, re.M)) == 16
 
 
 def test_no_multiplier_on_own_subcircuits():

@@ -170,15 +170,15 @@ def array(columns):
         lines.append("* since the gate capacitance below threshold sets the wordline and SEN")
         lines.append("* edges that the replica tracks; four access gates on each WWL and two")
         lines.append("* precharge gates on PCH_N, as capacitors")
-        for bit in missing:
-            lines.append(f"XLS{bit}P VDD SEN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 "
-                         "ad=0.435 as=0.435 pd=3.58 ps=3.58")
-            lines.append(f"XLS{bit}N VSS SEN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 "
-                         "ad=0.2436 as=0.2436 pd=2.26 ps=2.26")
+        lines.append(f"* The kit devices of the loads carry m={count}: they load the lines and")
+        lines.append("* are not sampled, so one mismatch draw for each group is enough.")
+        lines.append(f"XLSP VDD SEN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 "
+                     f"ad=0.435 as=0.435 pd=3.58 ps=3.58 m={count}")
+        lines.append(f"XLSN VSS SEN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 "
+                     f"ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={count}")
         for word in range(WORDS):
-            for bit in missing:
-                lines.append(f"XLR{word}_{bit} VSS RWL{word} VSS VSS sky130_fd_pr__nfet_01v8_lvt "
-                             "W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58")
+            lines.append(f"XLR{word} VSS RWL{word} VSS VSS sky130_fd_pr__nfet_01v8_lvt "
+                         f"W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={count}")
         lines.append(f"CL_PCH  PCH_N VSS {count * 7}f")
         lines.append(f"CL_WREN WREN  VSS {count * 4}f")
         for word in range(WORDS):
