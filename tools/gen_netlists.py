@@ -213,8 +213,17 @@ def top(name, array_name):
     lines.append("XLWE WE    OPEN WEL    WELB    VDD VSS input_latch")
     for bit in range(4):
         lines.append(f"XLA{bit}  A{bit}    OPEN AL{bit}    ALB{bit}    VDD VSS input_latch")
-    for bit in range(BITS):
+    kept = range(BITS) if array_name == "array" else [BITS - 1]
+    for bit in kept:
         lines.append(f"XLD{bit:<2d} D{bit:<4d} OPEN DL{bit:<4d} DLB{bit:<4d} VDD VSS input_latch")
+    if array_name != "array":
+        count = BITS - len(kept)
+        lines.append(f"* the {count} data latches of the absent columns as their gate load on OPEN,")
+        lines.append("* one kit device of each kind with m")
+        lines.append("XLON VSS OPEN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.35 "
+                     f"ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={count}")
+        lines.append("XLOP VDD OPEN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 "
+                     f"ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={count}")
     lines.append("XLR0 RSEL0 OPEN RSELL0 RSELLB0 VDD VSS input_latch")
     lines.append("XLR1 RSEL1 OPEN RSELL1 RSELLB1 VDD VSS input_latch")
     lines.append("")
