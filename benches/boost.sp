@@ -29,7 +29,7 @@ XPH clk ce we 0 0 pch_n pch readb wwinb wren boost swn open dwl0 dwl1 dwl2 dwl3
 + vdd vdd18 0 phase_control
 XDEC 0 0 0 0 readb clk wwinb rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11
 + rwl12 rwl13 rwl14 rwl15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
-+ sel12 sel13 sel14 sel15 vdd vdd18 0 row_decoder
++ sel12 sel13 sel14 sel15 vdd 0 row_decoder
 XBST boost swn vbst vdd vdd18 0 boost
 CW_VBST vbst 0 50f
 

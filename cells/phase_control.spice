@@ -133,7 +133,6 @@ XOP4 OPENB OPEN  VDD VSS phase_control_drv
 
 * dummy wordlines, RSEL + 1 of them rise with a read
 * The selects settle in the precharge phase, so CLK alone times the rise.
-* They are shifted up to VDD18 as the data row selects are.
 XDS1 RSEL0 RSEL1 NONE  VDD VSS phase_control_nor2
 XDS2 RSEL0 RSEL0B VDD VSS phase_control_inv
 XDS3 RSEL1 RSEL1B VDD VSS phase_control_inv
@@ -143,12 +142,9 @@ XDA3 READB RSEL0B RSEL1B DS3 VDD VSS phase_control_nor3
 XDB1 DS1 DSB1 VDD VSS phase_control_inv
 XDB2 DS2 DSB2 VDD VSS phase_control_inv
 XDB3 DS3 DSB3 VDD VSS phase_control_inv
-XDH1 DSB1 DS1 DSH1 VDD VDD18 VSS up_shifter
-XDH2 DSB2 DS2 DSH2 VDD VDD18 VSS up_shifter
-XDH3 DSB3 DS3 DSH3 VDD VDD18 VSS up_shifter
-XDW0 NREAD18 CLK DWL0 VDD VSS phase_control_wl_gate
-XDW1 DSH1    CLK DWL1 VDD VSS phase_control_wl_gate
-XDW2 DSH2    CLK DWL2 VDD VSS phase_control_wl_gate
-XDW3 DSH3    CLK DWL3 VDD VSS phase_control_wl_gate
+XDW0 READB CLK DWL0 VDD VSS phase_control_wl_gate
+XDW1 DSB1  CLK DWL1 VDD VSS phase_control_wl_gate
+XDW2 DSB2  CLK DWL2 VDD VSS phase_control_wl_gate
+XDW3 DSB3  CLK DWL3 VDD VSS phase_control_wl_gate
 
 .ends phase_control

@@ -64,7 +64,7 @@ XMND  WL    WLB   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt W=2    L=0.35 ad=0.58 
 .subckt row_decoder A0 A1 A2 A3 READB CLK WWINB
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
-+ VDD VDD18 VSS
++ VDD VSS
 
 * address complements
 XI0 A0 A0B VDD VSS row_decoder_inv
@@ -135,44 +135,23 @@ XSB13 RS13 RSB13 VDD VSS row_decoder_inv
 XSB14 RS14 RSB14 VDD VSS row_decoder_inv
 XSB15 RS15 RSB15 VDD VSS row_decoder_inv
 
-* read row selects shifted up
-* An unselected row gate holds its select PMOS at VDD18, so the PMOS is hard
-* off and cannot lift the wordline at weak_nmos, where a 4 um PMOS at VGS 0
-* leaks as much as the 2 um NMOS drives.
-XSH0  RSB0  RS0   RSH0  VDD VDD18 VSS up_shifter
-XSH1  RSB1  RS1   RSH1  VDD VDD18 VSS up_shifter
-XSH2  RSB2  RS2   RSH2  VDD VDD18 VSS up_shifter
-XSH3  RSB3  RS3   RSH3  VDD VDD18 VSS up_shifter
-XSH4  RSB4  RS4   RSH4  VDD VDD18 VSS up_shifter
-XSH5  RSB5  RS5   RSH5  VDD VDD18 VSS up_shifter
-XSH6  RSB6  RS6   RSH6  VDD VDD18 VSS up_shifter
-XSH7  RSB7  RS7   RSH7  VDD VDD18 VSS up_shifter
-XSH8  RSB8  RS8   RSH8  VDD VDD18 VSS up_shifter
-XSH9  RSB9  RS9   RSH9  VDD VDD18 VSS up_shifter
-XSH10 RSB10 RS10  RSH10 VDD VDD18 VSS up_shifter
-XSH11 RSB11 RS11  RSH11 VDD VDD18 VSS up_shifter
-XSH12 RSB12 RS12  RSH12 VDD VDD18 VSS up_shifter
-XSH13 RSB13 RS13  RSH13 VDD VDD18 VSS up_shifter
-XSH14 RSB14 RS14  RSH14 VDD VDD18 VSS up_shifter
-XSH15 RSB15 RS15  RSH15 VDD VDD18 VSS up_shifter
-
 * read wordlines
-XR0  RSH0  CLK RWL0  VDD VSS row_decoder_gate
-XR1  RSH1  CLK RWL1  VDD VSS row_decoder_gate
-XR2  RSH2  CLK RWL2  VDD VSS row_decoder_gate
-XR3  RSH3  CLK RWL3  VDD VSS row_decoder_gate
-XR4  RSH4  CLK RWL4  VDD VSS row_decoder_gate
-XR5  RSH5  CLK RWL5  VDD VSS row_decoder_gate
-XR6  RSH6  CLK RWL6  VDD VSS row_decoder_gate
-XR7  RSH7  CLK RWL7  VDD VSS row_decoder_gate
-XR8  RSH8  CLK RWL8  VDD VSS row_decoder_gate
-XR9  RSH9  CLK RWL9  VDD VSS row_decoder_gate
-XR10 RSH10 CLK RWL10 VDD VSS row_decoder_gate
-XR11 RSH11 CLK RWL11 VDD VSS row_decoder_gate
-XR12 RSH12 CLK RWL12 VDD VSS row_decoder_gate
-XR13 RSH13 CLK RWL13 VDD VSS row_decoder_gate
-XR14 RSH14 CLK RWL14 VDD VSS row_decoder_gate
-XR15 RSH15 CLK RWL15 VDD VSS row_decoder_gate
+XR0  RSB0  CLK RWL0  VDD VSS row_decoder_gate
+XR1  RSB1  CLK RWL1  VDD VSS row_decoder_gate
+XR2  RSB2  CLK RWL2  VDD VSS row_decoder_gate
+XR3  RSB3  CLK RWL3  VDD VSS row_decoder_gate
+XR4  RSB4  CLK RWL4  VDD VSS row_decoder_gate
+XR5  RSB5  CLK RWL5  VDD VSS row_decoder_gate
+XR6  RSB6  CLK RWL6  VDD VSS row_decoder_gate
+XR7  RSB7  CLK RWL7  VDD VSS row_decoder_gate
+XR8  RSB8  CLK RWL8  VDD VSS row_decoder_gate
+XR9  RSB9  CLK RWL9  VDD VSS row_decoder_gate
+XR10 RSB10 CLK RWL10 VDD VSS row_decoder_gate
+XR11 RSB11 CLK RWL11 VDD VSS row_decoder_gate
+XR12 RSB12 CLK RWL12 VDD VSS row_decoder_gate
+XR13 RSB13 CLK RWL13 VDD VSS row_decoder_gate
+XR14 RSB14 CLK RWL14 VDD VSS row_decoder_gate
+XR15 RSB15 CLK RWL15 VDD VSS row_decoder_gate
 
 * write selects to the wwl drivers
 XW0  PAB0 PBB0 WWINB SEL0  VDD VSS row_decoder_sel_gate

@@ -84,8 +84,10 @@ The model testbench holds three transients of its own: the replica with its
 wordline gates and sixteen sense amplifiers on SEN, the charge run of RBL and
 RRBL, and the offset bisection of 32 sense amplifiers. The first two were run
 at typical at commit 2e332a1 with the read path extracted, as the next table
-shows. The third has the 0.25 ns step and the 200 ns runs of the sense_amp
-testbench above, whose offset it repeats on more instances.
+shows. The third has the 0.25 ns step of the sense_amp testbench above, whose
+offset it repeats on more instances; each of its runs stops once every
+amplifier has decided, 53 to 90 ns into the run. The model_cell testbench
+runs the same decks at the corner alone.
 
 =============  ========  =========  =====================================  ==========================================
 Deck           Step      Quarter    Figures at the step                    Figures at the quarter
@@ -95,8 +97,41 @@ replica        0.5 ns    0.125 ns   SE after DWL0, k = 1 to 4:             SE af
 charge         0.1 ns    0.025 ns   RBL 6.2492 fC, RRBL 15.7351 fC         RBL 6.2500 fC, RRBL 15.7329 fC
 =============  ========  =========  =====================================  ==========================================
 
+The rest_hold testbench was run at weak_nmos, where its resting levels are
+largest, at commit d261ca3 with the read path extracted.
+
+=============  ========  =========  =====================================  ==========================================
+Testbench      Step      Quarter    Figures at the step                    Figures at the quarter
+=============  ========  =========  =====================================  ==========================================
+rest_hold      8 ns      2 ns       rest_mv 14.288, hold_errors 0,         rest_mv 14.131, hold_errors 0,
+                                    rest_wordline_mv 1.94,                 rest_wordline_mv 1.94,
+                                    latch_low_mv 53.03,                    latch_low_mv 53.03,
+                                    hold_margin_mv 449.27                  hold_margin_mv 449.27
+=============  ========  =========  =====================================  ==========================================
+
+The seu testbench's hold strikes moved 500 ns apart with the cell wells on
+VDD18. Its step is unchanged.
+
 3. Steps that were not kept
 ===========================
+
+Every deck that holds the controller's co-simulation (macro, column,
+column_k and the decks of cross_cal and the model testbench) runs with
+trtol lowered to 1, which ngspice does for any deck with XSPICE devices.
+The step-error tolerance, not the largest step, then sets most of the
+timepoints at the clock edges, where the run spends its time. Raising it
+again (``set xtrtol``) was tried and not kept. With xtrtol 7 the macro bench
+at typical took half the CPU time, but core_ua moved from 2.2017 to
+2.1577 uA (2.0%) and wbl_change_ns from 71.14 to 76.59 ns. In the column
+bench at typical, xtrtol 2 and 3 saved only 10 and 17% of the CPU time,
+and a trial at xtrtol 7 moved ref_gap_mv by 5.7 mV. A quarter-step
+run cannot show such an error, since the steps at the edges are already far
+below the largest step, so trtol 1 is kept as the reference.
+
+The column bench was run at a 16 ns largest step against 4 ns. It agreed at
+typical, but at slow read access moved by 1.42 ns and its stages by up to
+0.66 ns, so the step stays 8 ns. ``.option bypass=1`` moved rbl_swing_mv
+by 3.4 mV and was not kept either.
 
 The boost bench was first given a 2 ns step. Against 0.5 ns it showed a
 VBST peak of 1.0507 V instead of 1.0440 V and a droop of 1.15% instead of

@@ -272,11 +272,9 @@ without error.
 --------------------------------------
 
 At weak_nmos an off LVT PMOS leaks about half of what an on LVT NMOS
-drives, so every core gate is ratioed. The nodes that gate a wordline, SEN,
-SE or the sense latch are held by 1.8 V devices instead of by width. Each
-row and dummy wordline select is shifted up to VDD18 before its wordline
-gate, so an unselected gate's PMOS is hard off. SE has a clamp to ground
-gated by PCH, the VDD18-level inverse of PCH_N, through precharge and idle
+drives, so every core gate is ratioed. SE, which the ratio lifted most, is
+held by 1.8 V signals instead of by width. It has a clamp to ground gated
+by PCH, the VDD18-level inverse of PCH_N, through precharge and idle
 cycles. When a read's access phase starts, PCH_N lifts the floating SEN
 about 30 mV over VDD through a small MIM capacitor, which keeps the SE
 inverters' PMOS off until the replica XOR pulls SEN down.

@@ -357,8 +357,11 @@ its figure; the rest are open and stand in the pending list.
        than leakage at weak_nmos under mismatch without breaking the core
        current row.
      - major
-     - The wordline selects are shifted up to VDD18 and SE is held by a
-       1.8 V clamp and the SEN lift, so no width was added. The NOR latch
+     - SE is held by a 1.8 V clamp and the SEN lift, so no width was added.
+       The wordline gates keep their ratio and rest 23 to 37 mV up at
+       weak_nmos, inside the 50 mV rule; up-shifted selects held them at
+       2 mV but made every clocked run about 40% longer (design failure
+       22). The NOR latch
        outputs of the sense amplifier are storage nodes and are judged by
        the up-shifter's held Q; the DICE cells by the low-supply hold.
      - rest_hold bench (rows resting_level and low_supply_hold).

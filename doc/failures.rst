@@ -535,12 +535,19 @@ Cause
    1.5 um PMOS a 0.84 um NMOS. Widening the NMOS would load SEN and the
    decoder and cost core current.
 
+Attempts
+   Each read row select and each dummy wordline select was passed through
+   an up-shifter, so that an unselected row gate had its select PMOS at
+   VDD18 and hard off. The wordlines then rested at 2 mV at weak_nmos, but
+   the nineteen shifters' slow, current-limited edges in every cycle made
+   the column run 42% longer in CPU time (304 against 214 s at typical),
+   and the macro runs longer still, which CI could not hold. They were
+   taken out again; the wordlines' 23 to 37 mV stays inside the 50 mV of
+   the resting-level row.
+
 Fix
-   Three 1.8 V devices now hold these nodes. Each read row select and each
-   dummy wordline select passes through an up-shifter, so an unselected
-   row gate has its select PMOS at VDD18 and hard off. SE has a clamp NMOS
-   whose gate is PCH, the VDD18-level inverse of PCH_N, so it is held at
-   ground through precharge and idle cycles. In a read, PCH_N rises to VDD18
+   SE has a clamp NMOS whose gate is PCH, the VDD18-level inverse of
+   PCH_N, so it is held at ground through precharge and idle cycles. In a read, PCH_N rises to VDD18
    as the access phase starts and lifts the floating SEN about 30 mV over
    VDD through a 2.6 fF MIM capacitor, which turns the SE inverters' PMOS
    further off until the XOR pulls SEN down. The trip to SE at slow grew

@@ -244,8 +244,7 @@ def curve_tables(table, vdd, where):
 # 31 ns, after the precharge gate has risen. A supply at which SE is high or
 # DWL0 is over half VDD before that edge gives no read. SEN carries sixteen
 # sense amplifiers. The data wordline has the same gate, so t = 0 of the
-# model is the 50% point of DWL0. An unselected gate's select sits at VDD18,
-# as the macro's up-shifted selects do.
+# model is the 50% point of DWL0.
 
 def timing_body(points, trips, replica):
     lines = [replica,
@@ -254,7 +253,7 @@ def timing_body(points, trips, replica):
         "xbp pch_src 0 0 vdd18 vdd18 pch_n sky130_fd_sc_hd__buf_2",
         "vclk clk_src 0 pwl(0 0 30n 0 31n {vdd})",
         "xck clk_src clk vdd 0 phase_control_drv",
-        "vsb1 sb1 0 0", "vsb2 sb2 0 0", "vsb3 sb3 0 0", ".csparam high18 = {vdd18}",
+        "vsb1 sb1 0 0", "vsb2 sb2 0 0", "vsb3 sb3 0 0",
         "xw0 0 clk dwl0 vdd 0 phase_control_wl_gate",
         "xw1 sb1 clk dwl1 vdd 0 phase_control_wl_gate",
         "xw2 sb2 clk dwl2 vdd 0 phase_control_wl_gate",
@@ -270,7 +269,7 @@ def timing_body(points, trips, replica):
         lines += point.settle(("vvdd", 0.0), ("vvref", -0.05),
                               ("vclk", (("0", 0), ("30n", 0), ("31n", 1))))
         for k in (1, 2, 3, 4):
-            selects = ["0" if i < k else "$&high18" for i in (1, 2, 3)]
+            selects = [0 if i < k else vdd for i in (1, 2, 3)]
             lines += [f"alter vsb{i} dc = {selects[i - 1]}" for i in (1, 2, 3)]
             lines += ["delete all", "save dwl0 xrep.rrbl se0",
                       f"stop when v(se0) > {high:.6g}",

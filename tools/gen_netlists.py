@@ -231,7 +231,7 @@ def top(name, array_name):
     lines.append("XPH CLK CEL WEL RSELL0 RSELL1 PCH_N PCH READB WWINB WREN BOOST SWN OPEN")
     lines.append("+ DWL0 DWL1 DWL2 DWL3 VDD VDD18 VSS phase_control")
     lines.append(f"XDEC AL0 AL1 AL2 AL3 READB CLK WWINB {ports('RWL', WORDS)}")
-    lines.append(f"+ {ports('SEL', WORDS)} VDD VDD18 VSS row_decoder")
+    lines.append(f"+ {ports('SEL', WORDS)} VDD VSS row_decoder")
     lines.append("")
     lines.append("* write wordlines")
     lines.append("XBST BOOST SWN VBST VDD VDD18 VSS boost")

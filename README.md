@@ -42,6 +42,15 @@ calibration, is dice_check, whose four-device read stack carries less
 current than a data cell 3 sigma weak. The VREF gap is 50 mV below VDD in
 every bench.
 
+At weak_nmos an off LVT PMOS leaks about half of what an on LVT NMOS drives,
+so SE, the node that a ratioed gate held worst, is held by 1.8 V signals
+rather than by width. SE is clamped to ground by PCH (the VDD18-level
+inverse of PCH_N) through precharge and idle cycles, and PCH_N lifts the
+floating SEN about 30 mV over VDD as a read starts. The
+PMOS wells of the array cells are on VDD18, so the cells leak little and
+hold their data with the core supply lowered to 0.45 V. VDD18 must rise no
+later than VDD.
+
 The read path of one column (precharge, sense_amp with a common-centroid
 input pair and dummies, sense_xor and up_shifter) is drawn in Magic by
 `layout/read_path.tcl` at the 17.3 um column pitch, and every sign-off bench
@@ -193,7 +202,7 @@ are listed, each with its reason, in `signoff/pending`, which CI prints.
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, convergence runs, crossings, plots and records |
 | `tests/` | tests, planted faults and test inputs |
-| `tools/` | netlist generator, datasheet table generator and plot scripts |
+| `tools/` | netlist generator, datasheet table generator, run-time table and plot scripts |
 
 ## 6. Run times
 
