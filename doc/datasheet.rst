@@ -280,7 +280,8 @@ about 30 mV over VDD through a small MIM capacitor, which keeps the SE
 inverters' PMOS off until the replica XOR pulls SEN down.
 
 The rest_hold testbench runs the critical column through an idle cycle and
-a read, measures how far each of those nodes rests from its rail, then
+a read, measures how far each node that gates a wordline, SEN, SE or the
+sense latch rests from its rail, then
 stops CLK high and lowers VDD to 0.45 V for 10 us and checks every word.
 The NOR latch outputs of the sense amplifier are storage nodes and are
 judged by what they hold off, the up-shifter's held Q. The project's rows
