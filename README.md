@@ -62,8 +62,9 @@ simulates those four leaves as extracted netlists (capacitance only).
 
 The tables below are the `spec/table.md` files of the two `signoff run`s that
 `.ci/run` made in a clean clone of commit 5a179b3, with an empty HOME, in
-103 minutes on 8 cores. Only documents, plots and the datasheet's tables
-have changed since.
+103 minutes on 8 cores. The design has changed since (section 2.1), and a
+clean-clone run of the changed design had not finished when these pages
+were last written, so its figures are given below from single-bench runs.
 
 The first table is the main configuration, `signoff/indigo_latch.toml`. In
 every one of its benches the four drawn leaves of the read path (precharge,
@@ -139,6 +140,30 @@ weakened check word, reads wrong (design review R33). All three planted
 faults were caught: the DICE gate slip by the upset row, the minimum-width
 read stack by the sense margin row at weak_nmos, and the skipped
 confirmation by the controller bench.
+
+### 2.1 Changes since that run
+
+The cells' PMOS wells moved to VDD18, SE gained its PCH clamp and the SEN
+lift, and the rest_hold testbench, the model_cell testbench and the rows
+resting_level, low_supply_hold, column_weak_nmos and cell_margin were
+added. The figures below come from `signoff sim` runs of single testbenches
+at the commits named, with the drawn read path extracted and every other
+block as its schematic. The commits from 9fb7078 to d261ca3 also had
+up-shifted wordline selects, which 218a4bb took out again (design failure
+22).
+
+| Figure | Run | Value |
+|---|---|---|
+| Array standby leakage at fast, core and wells | standby, fast, 8b00ff1 | 15.94 uA, 3.1 nA of it from the wells (72.9 uA with the wells on VDD) |
+| SE off ground at weak_nmos, nominal | rest_hold, weak_nmos, 9fb7078 | 14.3 mV (62 mV before the clamp and lift) |
+| Cells lost through 10 us at 0.45 V, nominal | rest_hold, weak_nmos and fast, 9fb7078 | 0, smallest node split 449 mV |
+| XOR trip to SE at slow | sense_xor, slow, d261ca3 | 48.85 ns (46.9 ns before the SEN lift) |
+| Sense amplifier resolution at slow | sense_amp, slow, d261ca3 | 47.16 ns |
+| Read access at slow, critical column | column, slow, 9fb7078 | 277.4 ns, 0 errors, k_final 3 |
+| Upset at weak_pmos | seu, weak_pmos, b386ea7 | 0 flips, 1 struck read wrong (design failure 21) |
+| Model agreement at weak_nmos | model, weak_nmos, 73d5f12 | 12.65% |
+| Model sense margin at weak_nmos | model_cell, weak_nmos, 73d5f12 | 7.20 mV |
+| Core current at typical, wells on VDD18 | macro, typical, c562946 | 2.2017 uA |
 
 ## 3. Use
 
