@@ -337,11 +337,11 @@ its figure; the rest are open and stand in the pending list.
      - SE is clamped to ground by PCH, a VDD18-level signal, through
        precharge and idle cycles, and PCH_N lifts the floating SEN about
        30 mV over VDD as a read starts (design failure 22). The column
-       bench has a row with mismatch samples at weak_nmos, and k_final is
-       printed only after a calibration that passed.
-     - rest_hold bench at weak_nmos and fast, 20 samples each (row
-       resting_level); column bench at weak_nmos, 20 samples (row
-       column_weak_nmos).
+       bench prints k_final only after a calibration that passed, and
+       cal_fail in every run. Its mismatch samples at weak_nmos are not in
+       CI yet, for CI time (pending list).
+     - rest_hold bench at weak_nmos and fast, 10 samples each in CI (row
+       resting_level).
    * - R43
      - CI took 103 minutes on 8 cores (692 CPU-minutes) against the
        120-minute limit, with no room for more mismatch corners or a drawn

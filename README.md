@@ -145,8 +145,8 @@ confirmation by the controller bench.
 
 The cells' PMOS wells moved to VDD18, SE gained its PCH clamp and the SEN
 lift, and the rest_hold testbench, the model_cell testbench and the rows
-resting_level, low_supply_hold, column_weak_nmos and cell_margin were
-added. The figures below come from `signoff sim` runs of single testbenches
+resting_level, low_supply_hold and cell_margin were added. The column
+bench's mismatch samples at weak_nmos are not in CI yet (signoff/pending). The figures below come from `signoff sim` runs of single testbenches
 at the commits named, with the drawn read path extracted and every other
 block as its schematic. The commits from 9fb7078 to d261ca3 also had
 up-shifted wordline selects, which 218a4bb took out again (design failure
