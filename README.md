@@ -231,6 +231,14 @@ are listed, each with its reason, in `signoff/pending`, which CI prints.
 
 ## 6. Run times
 
+A clean-clone run of commit 218a4bb had not finished when these pages were
+last written. From its run folders, each whole-macro corner took about 72
+minutes (errors 0 and 9 calibration clocks at weak_nmos, the first to end),
+a column run 3 to 5 minutes and a seu run about 5 minutes, all on 8 busy
+cores. The macro's corners were 38 to 49 minutes before the cells' wells
+moved to VDD18; the cause is not found (signoff/pending, ci_time). The
+table further below is the run of 5a179b3.
+
 The times below are the wall times of single runs in that `signoff run` of
 the main configuration, read from the modification times of each run's deck
 and log. It ran 8 simulations at a time on 8 cores, one ngspice thread each,
