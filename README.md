@@ -234,7 +234,7 @@ are listed, each with its reason, in `signoff/pending`, which CI prints.
 A clean-clone run of commit 218a4bb had not finished when these pages were
 last written. From its run folders, each whole-macro corner took about 72
 minutes (errors 0 and 9 calibration clocks at weak_nmos, the first to end),
-a column run 3 to 5 minutes and a seu run about 5 minutes, all on 8 busy
+a column run 3 to 6 minutes and a seu run 6 to 7 minutes, all on 8 busy
 cores. The macro's corners were 38 to 49 minutes before the cells' wells
 moved to VDD18; the cause is not found (signoff/pending, ci_time). The
 table further below is the run of 5a179b3.
