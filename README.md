@@ -161,7 +161,7 @@ up-shifted wordline selects, which 218a4bb took out again (design failure
 | Sense amplifier resolution at slow | sense_amp, slow, d261ca3 | 47.16 ns |
 | Read access at slow, critical column | column, slow, 9fb7078 | 277.4 ns, 0 errors, k_final 3 |
 | Upset at weak_pmos | seu, weak_pmos, b386ea7 | 0 flips, 1 struck read wrong (design failure 21) |
-| Model agreement at weak_nmos | model, weak_nmos, 73d5f12 | 12.65% |
+| Model agreement, worst corner | model, weak_nmos, unfinished clean-clone run of 218a4bb | 14.94% (8.80% at fast, 5.77% at typical) |
 | Model sense margin at weak_nmos | model_cell, weak_nmos, 73d5f12 | 7.20 mV |
 | Core current at typical, wells on VDD18 | macro, typical, c562946 | 2.2017 uA |
 
