@@ -433,7 +433,11 @@ Attempts
    made.
 
 Fix
-   None yet; the row stays in the pending list with its figure.
+   None in the model. With the SE clamp and the SEN lift of entry 22 the
+   transistor column's swing at weak_nmos moved, and the model agrees
+   within 14.94% there (model runs of the unfinished clean-clone run of
+   218a4bb), inside the 15% row but with little room. The cause of the
+   early replica trip is still not found.
 
 19. Sense amplifier offset at weak_nmos
 =======================================
