@@ -163,7 +163,8 @@ up-shifted wordline selects, which 218a4bb took out again (design failure
 | Upset at weak_pmos | seu, weak_pmos, b386ea7 | 0 flips, 1 struck read wrong (design failure 21) |
 | Model agreement, worst corner | model, weak_nmos, unfinished clean-clone run of 218a4bb | 14.94% (8.80% at fast, 5.77% at typical) |
 | Model sense margin at weak_nmos | model_cell, weak_nmos, 73d5f12 | 7.20 mV |
-| Core current at typical, wells on VDD18 | macro, typical, c562946 | 2.2017 uA |
+| Whole macro, every corner | macro, unfinished clean-clone run of 218a4bb | 0 errors, 9 calibration clocks |
+| Core current at typical | macro, typical, same run | 2.752 uA (2.2017 uA at c562946, with only the wells changed) |
 
 ## 3. Use
 
