@@ -555,6 +555,10 @@ Fix
    as the access phase starts and lifts the floating SEN about 30 mV over
    VDD through a 2.6 fF MIM capacitor, which turns the SE inverters' PMOS
    further off until the XOR pulls SEN down. The trip to SE at slow grew
-   from 46.9 to 48.9 ns with the lift. The NOR latch outputs are storage
+   from 46.9 to 48.9 ns with the lift. The core current at typical rose
+   from 2.20 to 2.75 uA (unfinished clean-clone run of 218a4bb), probably
+   because PCH clamps SE at the start of precharge while SEN is still low
+   after a read, so each SE inverter's PMOS drives into its clamp until SEN
+   is precharged; this was not measured on its own. The NOR latch outputs are storage
    nodes of the sense latch and are judged by what they hold off: the
    up-shifter's held Q did not move in any sample.
