@@ -559,6 +559,7 @@ Fix
    from 2.20 to 2.75 uA (unfinished clean-clone run of 218a4bb), probably
    because PCH clamps SE at the start of precharge while SEN is still low
    after a read, so each SE inverter's PMOS drives into its clamp until SEN
-   is precharged; this was not measured on its own. The NOR latch outputs are storage
+   is precharged; this was not measured on its own. The NOR latch outputs
+   are storage
    nodes of the sense latch and are judged by what they hold off: the
    up-shifter's held Q did not move in any sample.
