@@ -560,6 +560,5 @@ Fix
    because PCH clamps SE at the start of precharge while SEN is still low
    after a read, so each SE inverter's PMOS drives into its clamp until SEN
    is precharged; this was not measured on its own. The NOR latch outputs
-   are storage
-   nodes of the sense latch and are judged by what they hold off: the
-   up-shifter's held Q did not move in any sample.
+   are storage nodes of the sense latch and are judged by what they hold
+   off: the up-shifter's held Q did not move in any sample.
