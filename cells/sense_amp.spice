@@ -6,8 +6,9 @@
 
 * column SE inverter
 * SEN falls through NMOS on the shared line, so this is the only PMOS edge
-* after the line. The NMOS is kept above half of the PMOS so that the
-* PMOS leakage at weak_nmos cannot lift SE in the precharge phase.
+* after the line. At weak_nmos the off PMOS still lifts SE about 60 mV
+* over this NMOS, so SE is a port: the column clamps it through precharge
+* and idle cycles, and the SEN lift holds it in the access phase.
 XMPE SE   SEN  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5  L=0.35 ad=0.435  as=0.435  pd=3.58  ps=3.58
 XMNE SE   SEN  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 

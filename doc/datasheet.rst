@@ -289,9 +289,10 @@ resting_level and low_supply_hold require the worst node within 50 mV and
 no word lost, in every sample at weak_nmos and at fast (10 samples at each
 in CI).
 
-.. include:: datasheet_tables.rst
-   :start-after: .. hold begin
-   :end-before: .. hold end
+The generated table of these figures comes with the next complete
+clean-clone run; tools/datasheet_tables.py writes it. Until then the
+nominal figures are in the README, section 2.1, with the runs that made
+them.
 
 4.7 Blocks
 ----------
