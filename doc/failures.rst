@@ -562,3 +562,21 @@ Fix
    is precharged; this was not measured on its own. The NOR latch outputs
    are storage nodes of the sense latch and are judged by what they hold
    off: the up-shifter's held Q did not move in any sample.
+
+23. Weak-cell cross-check wrong at fast
+=======================================
+
+Case
+   In the clean-clone run of 218a4bb, which had not finished, the cross_cal
+   bench at fast gave cross_errors 202. The weak cell, calibrated at 70 C
+   and high supply and read at 0 C and 0.54 V, read wrong: SE rose 37.7 ns
+   after the falling edge with RBL still 11.6 mV over VDD. The two ways
+   calibrated cold could not be scored (a missed measure). Typical and
+   weak_nmos gave 0.
+
+Cause
+   Not found. The SEN lift, the SE clamp and the bench's single read at
+   k_final all changed since the last run in which the row was met.
+
+Fix
+   None yet; the row stands in the pending list with these figures.
