@@ -7,6 +7,10 @@
 .param release = {2.25*period}
 .param horizon = {100*period}
 .param tmax    = 20n
+* Device bypass: a device whose terminals moved less than the tolerances
+* since the last iteration keeps its last evaluation, and most of the
+* array idles in any one step (Integration step of the benches, section 3).
+.option bypass=1
 
 * ------------------------------------------------------------------------------
 * Supplies, clock and reset

@@ -14,7 +14,9 @@ XMNE SE   SEN  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.
 
 * integrating first stage
 * Two devices high only, so the inputs see most of the supply at 0.54 V.
-* The 8 um pair keeps the offset near 4.4 to 4.9 mV sigma. The tail must
+* The 8 um pair gives 3.4 mV of threshold sigma a side; the extracted cell
+* measured 4.8 to 7.8 mV of offset sigma over three draw sets (design
+* failure 24), with the NOR latch PMOS the next part of it. The tail must
 * first discharge the pair's common source, which rests near VREF less a
 * threshold, so it is wider than the pair.
 XMT  T    SE   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12   L=0.35 ad=3.48   as=3.48   pd=24.58 ps=24.58

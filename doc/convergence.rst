@@ -130,8 +130,54 @@ below the largest step, so trtol 1 is kept as the reference.
 
 The column bench was run at a 16 ns largest step against 4 ns. It agreed at
 typical, but at slow read access moved by 1.42 ns and its stages by up to
-0.66 ns, so the step stays 8 ns. ``.option bypass=1`` moved rbl_swing_mv
-by 3.4 mV and was not kept either.
+0.66 ns, so the step stays 8 ns.
+
+``.option bypass=1`` lets a device keep its last evaluation while its
+terminal voltages move less than the tolerances. A first trial in the column
+bench moved rbl_swing_mv by 3.4 mV, and it was not kept then. At commit
+192203f it was run again with ``signoff sim --samples 0`` against the same
+decks without it, with the read path extracted. For the macro bench the
+figures without bypass are those of the clean-clone run of 218a4bb, whose
+netlists are those of 192203f, and the figures with bypass come from that
+run's deck, run by hand with its start-up file:
+
+=============  ========  =====================================  ==========================================
+Testbench      Corner    Figures without bypass                 Figures with bypass
+=============  ========  =====================================  ==========================================
+column         typical   errors 0, k_final 3, write_ns 37.73,   errors 0, k_final 3, write_ns 37.75,
+                         access_ns 41.83, se_to_sa_ns 6.88,     access_ns 41.89, se_to_sa_ns 6.79,
+                         rbl_swing_mv 428.83,                   rbl_swing_mv 425.10,
+                         ref_gap_mv 47.18; 149 s                ref_gap_mv 47.19; 111 s
+column         slow      errors 0, k_final 3, write_ns 247.11,  errors 0, k_final 3, write_ns 246.67,
+                         access_ns 277.84, se_to_sa_ns 48.51,   access_ns 277.02, se_to_sa_ns 47.85,
+                         rbl_swing_mv 332.29,                   rbl_swing_mv 331.97,
+                         ref_gap_mv 47.56; 265 s                ref_gap_mv 48.02; 205 s
+column_k       typical   wrong_reads 0, se_ns_k3 26.30,         wrong_reads 0, se_ns_k3 26.27,
+                         swing_mv_k3 425.33,                    swing_mv_k3 423.67,
+                         swing_growth 1.1563; 49 s              swing_growth 1.1533; 37 s
+macro          typical   errors 0, cal_clocks 9,                errors 0, cal_clocks 9,
+                         core_ua 2.7522, wwl_fall_ns 14.75,     core_ua 2.7575, wwl_fall_ns 14.75,
+                         wbl_change_ns 71.14                    wbl_change_ns 71.15
+=============  ========  =====================================  ==========================================
+
+No error count moved and no time moved by more than 1.4%, inside the 2% that a
+quarter step is held to, and the swings by under 1%. Bypass is kept in the
+macro, column and column_k decks, and so in the cross_cal decks, which are
+built from the latter two. The other decks do not have it: their figures
+are resting levels, leakage and an offset bisection, which a bypassed
+device would hold at a stale value. The cross_cal bench at fast, run
+with bypass, gave the same 202 cross errors as the clean-clone run of
+218a4bb without it (signoff/pending, calibration_held).
+
+The macro bench was also profiled by hand at typical, one run alone on the
+machine, with the run stopped early. Its first 7 us (supply ramp, reset and
+the start of calibration) took 253 s of analysis over 1597 accepted and 487
+rejected timepoints, and 198 s with bypass; expanding the kit's subcircuits
+took 30 s. The same first 7 us took 360 s while seven other runs shared the
+machine. With the cells' wells on VDD instead of VDD18, or without the SE
+clamp, or without the SEN lift, the first 14 or 7 us took within 2% of the
+same time over the same number of timepoints, so none of these three is
+what slowed the macro runs of the last CI runs.
 
 The boost bench was first given a 2 ns step. Against 0.5 ns it showed a
 VBST peak of 1.0507 V instead of 1.0440 V and a droop of 1.15% instead of

@@ -286,8 +286,7 @@ stops CLK high and lowers VDD to 0.45 V for 10 us and checks every word.
 The NOR latch outputs of the sense amplifier are storage nodes and are
 judged by what they hold off, the up-shifter's held Q. The project's rows
 resting_level and low_supply_hold require the worst node within 50 mV and
-no word lost, in every sample at weak_nmos and at fast (10 samples at each
-in CI).
+no word lost, in every sample at weak_nmos and at fast (20 samples at each).
 
 The generated table of these figures comes with the next complete
 clean-clone run; tools/datasheet_tables.py writes it. Until then the

@@ -340,7 +340,7 @@ its figure; the rest are open and stand in the pending list.
        bench prints k_final only after a calibration that passed, and
        cal_fail in every run. Its mismatch samples at weak_nmos are not in
        CI yet, for CI time (pending list).
-     - rest_hold bench at weak_nmos and fast, 10 samples each in CI (row
+     - rest_hold bench at weak_nmos and fast, 20 samples each (row
        resting_level).
    * - R43
      - CI took 103 minutes on 8 cores (692 CPU-minutes) against the

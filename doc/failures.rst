@@ -559,7 +559,14 @@ Fix
    from 2.20 to 2.75 uA (unfinished clean-clone run of 218a4bb), probably
    because PCH clamps SE at the start of precharge while SEN is still low
    after a read, so each SE inverter's PMOS drives into its clamp until SEN
-   is precharged; this was not measured on its own. The NOR latch outputs
+   is precharged. A column run at typical with the clamp's drain current
+   saved showed it: in each read cycle SEN stays low for about 8 ns after
+   PCH_N falls, while the XOR still pulls it down, and then rises over
+   about 10 ns; the clamp carries 80 uA at its peak and then about 9 uA,
+   98 fC a read, against 2.3 fC in a write cycle. With sixteen columns and
+   a read every other cycle that is about 0.8 uA of VDD current. A clamp
+   that waits for SEN would put another gate on each column's SEN, whose
+   trip to SE at slow has 1.2 ns left of its 50 ns, so it is not changed. The NOR latch outputs
    are storage nodes of the sense latch and are judged by what they hold
    off: the up-shifter's held Q did not move in any sample.
 
@@ -580,3 +587,61 @@ Cause
 
 Fix
    None yet; the row stands in the pending list with these figures.
+
+24. Sense amplifier offset at typical that rests on the draw
+============================================================
+
+Case
+   The CI run of 192203f gave sense_offset 26.83 mV at typical (3 sigma
+   about the mean of 20 samples, at most 20): a sigma of 7.77 mV about a
+   mean of 3.5 mV. ``signoff sim`` of the sense_amp testbench at typical
+   with 20 samples gave the same figure.
+
+Cause
+   The design has no margin on this row; which figure the 20 samples give
+   depends on the draw. The kit draws mismatch per device in netlist order,
+   and the SEN lift capacitor added to the testbench sits before the
+   measured amplifier, so it changed that amplifier's draws. With the
+   capacitor moved after the amplifier the same testbench gave a sigma of
+   4.82 mV and 15.05 mV, met; with it driven from its own buffer, 7.13 mV.
+   The lift itself does not move the offset: on the same draws it changed
+   no sample. The extracted cell gave sigmas of 4.82 to 7.77 mV over three
+   draw sets, the schematic 6.0 mV on a fourth.
+
+   200 devices of the kit at tt, 27 C, drawn once each: an LVT NMOS of
+   8/0.35 um has a threshold sigma of 3.37 mV (the input pair 4.8 mV
+   between its two halves), an LVT PMOS of 3/0.35 um 10.3 mV and one of
+   0.42/0.35 um 28.9 mV. A 10 mV gate shift of one device of the measured
+   schematic amplifier moved the offset by 9.8 mV for the input device, 2.6
+   mV for the NOR latch's feedback PMOS XMP2, 1.6 and 0.9 mV for the input
+   PMOS XMP1 and XMP3, 0.5 mV for XMN1, and less than the bisection's 0.23
+   mV step for the reset PMOS and the other latch NMOS.
+
+   The extracted cell also has a mean offset of 2.93 mV, against 0.35 mV in
+   the schematic: in the drawn cell RBL couples 0.42 fF to DA where VREF
+   couples 0.27 fF to DB, RBL couples 0.42 fF to T against 0.33 fF from
+   VREF, and DA carries 0.26 fF more wire than DB.
+
+Tries
+   On the schematic, typical, 20 samples of one draw set on which the
+   present cell gives a sigma of 6.0 mV (16.97 mV, resolution 5.2 ns):
+
+   - reset PMOS 0.42/1.0 um: 5.98 mV;
+   - input pair 8/0.7 um: 4.55 mV (12.78 mV), resolution 6.6 ns;
+   - input pair 8/0.7 um, feedback PMOS 9/0.35 um and input PMOS of the
+     latch 6/0.7 um: 4.35 mV, resolution 10.7 ns;
+   - input pair 16/0.35 um: 4.81 mV, resolution 6.6 ns;
+   - input pair 8/1.0 um: 3.86 mV (10.83 mV), resolution 8.5 ns.
+
+   At slow the same testbench gave 22.56 mV (sigma 6.62 mV), with a
+   resolution of 47.2 ns nominal and up to 52.0 ns in the samples, against
+   the 50 ns of the resolution row.
+
+Fix
+   None yet. The longer pair lowers the sigma most for its cost in time,
+   but the resolution at slow has no room for the 60% more that it took at
+   typical, it adds gate capacitance to RBL, and it widens the drawn pair
+   by about 6.5 um. A fix needs a faster latch or a tail that starts the
+   pair harder, with RBL and VREF coupled alike in the drawn cell, and the
+   column runs for read access at slow. The row stands in the pending
+   list.

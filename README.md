@@ -157,6 +157,8 @@ up-shifted wordline selects, which 218a4bb took out again (design failure
 | Array standby leakage at fast, core and wells | standby, fast, 8b00ff1 | 15.94 uA, 3.1 nA of it from the wells (72.9 uA with the wells on VDD) |
 | SE off ground at weak_nmos, nominal | rest_hold, weak_nmos, 9fb7078 | 14.3 mV (62 mV before the clamp and lift) |
 | Cells lost through 10 us at 0.45 V, nominal | rest_hold, weak_nmos and fast, 9fb7078 | 0, smallest node split 449 mV |
+| Resting level and cells lost at 0.45 V, 20 mismatch samples | rest_hold, weak_nmos and fast, 20 samples each, 192203f | worst resting level 46.45 mV at weak_nmos (a wordline) and 7.10 mV at fast; no cell lost |
+| Sense amplifier offset, 3 sigma about the mean of 20 samples | sense_amp, typical and slow, 192203f | 26.83 and 22.56 mV, over the 20 mV limit (design failure 24) |
 | XOR trip to SE at slow | sense_xor, slow, d261ca3 | 48.85 ns (46.9 ns before the SEN lift) |
 | Sense amplifier resolution at slow | sense_amp, slow, d261ca3 | 47.16 ns |
 | Read access at slow, critical column | column, slow, 9fb7078 | 277.4 ns, 0 errors, k_final 3 |
