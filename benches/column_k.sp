@@ -6,10 +6,6 @@
 .param release   = {0.25*period}
 .param run_limit = {12*period}
 .param tmax      = 8n
-* Device bypass: a device whose terminals moved less than the tolerances
-* since the last iteration keeps its last evaluation, and most of the
-* array idles in any one step (Integration step of the benches, section 3).
-.option bypass=1
 
 * ------------------------------------------------------------------------------
 * Supplies, clock and reset

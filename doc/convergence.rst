@@ -162,11 +162,15 @@ macro          typical   errors 0, cal_clocks 9,                errors 0, cal_cl
 
 No error count moved and no time moved by more than 1.4%, inside the 2% that a
 quarter step is held to, and the swings by under 1%. Bypass is kept in the
-macro, column and column_k decks, and so in the cross_cal decks, which are
-built from the latter two. The other decks do not have it: their figures
-are resting levels, leakage and an offset bisection, which a bypassed
-device would hold at a stale value. The cross_cal bench at fast, run
-with bypass, gave the same 202 cross errors as the clean-clone run of
+macro and column decks, and so in the calibration decks of cross_cal, which
+are built from the column deck. The column_k deck does not have it: its
+swings are what the model testbench's agreement row compares against, and
+that row holds at weak_nmos by only 0.06 points, less than the 0.4% that
+bypass moved the swing at k = 3; column_k is also among the shortest runs.
+The other decks do not have it either: their figures are resting levels,
+leakage and an offset bisection, which a bypassed device would hold at a
+stale value. The cross_cal bench at fast, run
+with bypass in both its calibration and read decks, gave the same 202 cross errors as the clean-clone run of
 218a4bb without it (signoff/pending, calibration_held).
 
 The macro bench was also profiled by hand at typical, one run alone on the
