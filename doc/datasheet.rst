@@ -286,12 +286,12 @@ stops CLK high and lowers VDD to 0.45 V for 10 us and checks every word.
 The NOR latch outputs of the sense amplifier are storage nodes and are
 judged by what they hold off, the up-shifter's held Q. The project's rows
 resting_level and low_supply_hold require the worst node within 50 mV and
-no word lost, in every sample at weak_nmos and at fast (20 samples at each).
+no word lost, in every sample at weak_nmos and at fast (10 samples at each
+in CI; 20 at each in single-bench runs, README section 2.1).
 
-The generated table of these figures comes with the next complete
-clean-clone run; tools/datasheet_tables.py writes it. Until then the
-nominal figures are in the README, section 2.1, with the runs that made
-them.
+.. include:: datasheet_tables.rst
+   :start-after: .. hold begin
+   :end-before: .. hold end
 
 4.7 Blocks
 ----------

@@ -340,8 +340,8 @@ its figure; the rest are open and stand in the pending list.
        bench prints k_final only after a calibration that passed, and
        cal_fail in every run. Its mismatch samples at weak_nmos are not in
        CI yet, for CI time (pending list).
-     - rest_hold bench at weak_nmos and fast, 20 samples each (row
-       resting_level).
+     - rest_hold bench at weak_nmos and fast, 10 samples each in CI and 20
+       in single-bench runs (row resting_level).
    * - R43
      - CI took 103 minutes on 8 cores (692 CPU-minutes) against the
        120-minute limit, with no room for more mismatch corners or a drawn
@@ -349,8 +349,11 @@ its figure; the rest are open and stand in the pending list.
      - major
      - The macro, column and model testbenches were cut in CPU time, the
        read-stack fault moved to a short model testbench (model_cell), and
-       the runs that take longest start first. The README's run-time table
-       is made by tools/run_times.py from the clean-clone run.
+       the runs that take longest start first. The macro and column decks
+       run with device bypass, which took a quarter off their CPU time and
+       moved no figure by more than 1.4%. CI still takes more than 75
+       minutes (pending list, ci_time). The README's run-time table is made
+       by tools/run_times.py from the clean-clone run.
      - README run-time table.
    * - R47
      - Widths cannot give every ratioed core gate ten times more on current

@@ -61,10 +61,11 @@ simulates those four leaves as extracted netlists (capacitance only).
 ## 2. Results
 
 The tables below are the `spec/table.md` files of the two `signoff run`s that
-`.ci/run` made in a clean clone of commit 5a179b3, with an empty HOME, in
-103 minutes on 8 cores. The design has changed since (section 2.1), and a
-clean-clone run of the changed design had not finished when these pages
-were last written, so its figures are given below from single-bench runs.
+`.ci/run` made in a clean clone of commit 2797bdd, with an empty HOME, on 8
+cores; the main configuration's rows took 112 minutes of it (section 6).
+The commit after it cut the rest_hold testbench's mismatch samples in CI
+from 20 to 10 at each corner, for CI time; the 20 of this run are the
+figures below.
 
 The first table is the main configuration, `signoff/indigo_latch.toml`. In
 every one of its benches the four drawn leaves of the read path (precharge,
@@ -86,30 +87,33 @@ is the run that gave it.
 | Checkerboard and inverse, bit errors after calibration, 1 MHz, typical | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | Checkerboard and inverse, bit errors after calibration, 1 MHz, every corner | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | Controller clocks from reset release to calibration done | at most 64 | 9 | clocks | typical | 9 | 9 | met on the schematic |
-| Core supply current, reads and writes alternating at 1 MHz | at most 3 | 2.9435 | uA | typical | 2.9435 | 2.9435 | met on the schematic |
-| Read access, clock to 1.8 V output, critical column | at most 300 | 275.65 | ns | slow | 275.65 | 275.65 | met on the schematic |
+| Core supply current, reads and writes alternating at 1 MHz | at most 3 | 2.7575 | uA | typical | 2.7575 | 2.7575 | met on the schematic |
+| Read access, clock to 1.8 V output, critical column | at most 300 | 277.02 | ns | slow | 277.02 | 277.02 | met on the schematic |
 | Critical-column read errors after calibration, worst-case leakage loads | at most 0 | 0 | bits | slow sample 1 | 0 | 0 | met on the schematic |
-| Boosted write, clock to the last of the four storage nodes flipped | at most 500 | 293.69 | ns | slow sample 12 | 211.44 | 293.69 | met on the schematic |
+| Boosted write, clock to the last of the four storage nodes flipped | at most 500 | 281.87 | ns | slow sample 42 | 228.51 | 281.87 | met on the schematic |
 | 70 ps, plus or minus 75 uA on any single storage node, hold and read | at most 0 | 0 | cells | typical | 0 | 0 | met on the schematic |
-| Array standby leakage | at most 1 | 72.898 | uA | fast | 72.898 | 72.898 | missed on the schematic (stretch) |
-| Model bitline swing at sense enable against the transistors | at most 15 | 15.118 | % | weak_nmos | 0.71209 | 15.118 | missed on the schematic |
+| Array standby leakage | at most 1 | 15.94 | uA | fast | 15.94 | 15.94 | missed on the schematic (stretch) |
+| Model bitline swing at sense enable against the transistors | at most 15 | 14.941 | % | weak_nmos | 0.71191 | 14.941 | met on the schematic |
 | Self-checking controller bench around the macro model | at most 0 | 0 | checks | typical | 0 | 0 | met |
 | Unknown controller outputs after reset, in Icarus | at most 0 | 0 | outputs | typical | 0 | 0 | met |
 | Routing violations of the controller layout | at most 0 | 0 | markers | typical | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.913 | ns | typical | 0.913 | 0.913 | met |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.284 | ns | typical | 0.284 | 0.284 | met |
+| Weak-cell reads calibrated at one corner of the temperature and supply range and read at the opposite one, four ways | at most 0 | 202 | bits | fast | 0 | 202 | missed on the schematic |
 | Critical-column calibration, scored writes and reads, every corner | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
-| RBL swing at SE with three active dummies; VREF gap of 50 mV plus 3 sigma of offset | at least 65 | 143.26 | mV | weak_nmos | 143.26 | 554.71 | met on the schematic |
-| Weak-cell reads calibrated at one corner of the temperature and supply range and read at the opposite one, four ways | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
-| RBL swing at SE with three active dummies over four | at least 1.15 | 1.0001 |  | weak_pmos | 1.0001 | 1.2076 | missed on the schematic |
-| Sense amplifier resolution from SE, 20 mV either way | at most 50 | 47.073 | ns | slow | 2.2335 | 47.073 | met on the schematic |
+| Wordlines, SEN, SE and sense latch nodes off their rail in precharge, idle and access before launch | at most 50 | 46.453 | mV | weak_nmos sample 1 | 6.6845 | 46.453 | met on the schematic |
+| Critical-column cells that lose their data through 10 us at a 0.45 V core supply | at most 0 | 0 | cells | weak_nmos sample 1 | 0 | 0 | met on the schematic |
+| Sense amplifier input offset, 3 sigma about the mean, 20 samples | at most 20 | 26.828 | mV | typical, 3sigma of 20 samples | -19.82 | 26.828 | missed on the schematic |
+| RBL swing at SE with three active dummies; VREF gap of 50 mV plus 3 sigma of offset | at least 65 | 147.16 | mV | weak_nmos | 147.16 | 559.88 | met on the schematic |
+| RBL swing at SE with three active dummies over four | at least 1.15 | 1 |  | weak_pmos | 1 | 1.207 | missed on the schematic |
+| Model sense margin of a 3-sigma weak cell, fast replica and 3-sigma sense error, calibrated and read at any end of the temperature and supply range | at least 0 | 7.1969 | mV | weak_nmos | 7.1969 | 26.433 | met on the schematic |
+| Model sense margin of a 3-sigma weak cell, fast replica and 3-sigma sense error, calibrated and read at the corner | at least 0 | 7.1969 | mV | weak_nmos | 7.1969 | 29.404 | met on the schematic |
+| Sense amplifier resolution from SE, 20 mV either way | at most 50 | 47.162 | ns | slow | 2.2344 | 47.162 | met on the schematic |
 | Sense amplifier decisions wrong at 20 mV either way | at most 0 | 0 | decisions | typical | 0 | 0 | met on the schematic |
-| Sense amplifier input offset, 3 sigma about the mean, 20 samples | at most 20 | 14.729 | mV | typical, 3sigma of 20 samples | -15.479 | 14.729 | met on the schematic |
-| Replica XOR trip to SE at the column | at most 50 | 46.93 | ns | slow | 2.3937 | 46.93 | met on the schematic |
-| Array standby leakage at every corner, printed only | at most 1 | 143.41 | uA | weak_nmos | 0.0063941 | 143.41 | missed on the schematic (stretch) |
-| VBST droop from the boost peak to the end of the access phase | at most 10 | 0.58757 | % of VDD | weak_nmos | 0.0002963 | 0.58757 | met on the schematic |
-| Smallest over largest RRBL drop at the SE trip, 0 and 70 C, 0.54 and 0.66 V; one calibration step buys 0.75 | at least 0.75 | 0.42002 |  | weak_nmos | 0.42002 | 0.80648 | missed on the schematic |
-| Model sense margin of a 3-sigma weak cell, fast replica and 3-sigma sense error, calibrated and read at any end of the temperature and supply range | at least 0 | 7.0474 | mV | weak_nmos | 7.0474 | 26.471 | met on the schematic |
+| Replica XOR trip to SE at the column | at most 50 | 48.85 | ns | slow | 2.4491 | 48.85 | met on the schematic |
+| Smallest over largest RRBL drop at the SE trip, 0 and 70 C, 0.54 and 0.66 V; one calibration step buys 0.75 | at least 0.75 | 0.42024 |  | weak_nmos | 0.42024 | 0.80655 | missed on the schematic |
+| VBST droop from the boost peak to the end of the access phase | at most 10 | 0.23091 | % of VDD | fast | 0 | 0.23091 | met on the schematic |
+| Array standby leakage at every corner, printed only | at most 1 | 30.082 | uA | weak_nmos | 0.067738 | 30.082 | missed on the schematic (stretch) |
 
 The second table is the drawn read path, `signoff/indigo_latch_read_path.toml`,
 whose figures all come from the extracted leaves. All four leaves have zero
@@ -119,8 +123,8 @@ RBL input device wired to DB) is caught by LVS.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Read line, 45 fF and a sense amplifier input, from 0 V to 10 mV under VDD, in half the 500 ns precharge phase | at most 250 | 108.09 | ns | weak_pmos | 5.183 | 108.09 | met |
-| Sense amplifier resolution from SE, 20 mV either way, drawn read path | at most 50 | 47.073 | ns | slow | 2.2342 | 47.073 | met |
-| XOR first node at mid-rail to SE at the column, RRBL ramped in 20 ns, drawn read path | at most 50 | 39.035 | ns | slow | 3.3526 | 39.035 | met |
+| Sense amplifier resolution from SE, 20 mV either way, drawn read path | at most 50 | 47.162 | ns | slow | 2.2344 | 47.162 | met |
+| XOR first node at mid-rail to SE at the column, RRBL ramped in 20 ns, drawn read path | at most 50 | 40.996 | ns | slow | 3.4276 | 40.996 | met |
 | Sense amplifier output to Q at half VDD18, 10 fF and a kit buffer; the read budget's 35 ns | at most 35 | 360.6 | ns | fast | 10.528 | 360.6 | missed |
 
 The rows that are missed or not measured stand in `signoff/pending` with
@@ -130,27 +134,25 @@ their reasons and best figures, and the attempts made on each are recorded in
 In the same run the whole macro wrote and read the checkerboard and its
 inverse with zero errors at all five corners and calibrated in 9 clocks, and
 the calibration chose three active dummies (k = 3) at every corner. Read
-access in the critical column was 41 ns at typical, 238 ns at weak_pmos and
-276 ns at slow. The model agrees with the transistor column within 0.7 to
-9.2% at four corners and misses by 0.1 point at weak_nmos (15.1%). Its sense
-margin rule holds at every corner, by 7.0 mV at weak_nmos, but it also finds
-a sense amplifier offset sigma of 14 mV there, which the offset row does not
-sample, and a 54% chance that one of the 256 cells, nearly always in the
-weakened check word, reads wrong (design review R33). All three planted
-faults were caught: the DICE gate slip by the upset row, the minimum-width
-read stack by the sense margin row at weak_nmos, and the skipped
-confirmation by the controller bench.
+access in the critical column was 41.9 ns at typical, 238.9 ns at weak_pmos
+and 277.0 ns at slow. The model agrees with the transistor column within
+0.7 to 14.94% (14.94% at weak_nmos, against 15), and its sense margin rule
+holds at every corner, by 7.2 mV at weak_nmos. The sense amplifier's offset
+missed its row at typical and slow (design failure 24). Two planted faults
+were caught, the minimum-width read stack by the cell margin row and the
+skipped confirmation by the controller bench; the DICE gate slip could not
+be applied, as its patch no longer matched the cell's schematic after the
+well port was added. The commit after the run remade that patch for the
+present schematic.
 
-### 2.1 Changes since that run
+### 2.1 Figures from single-bench runs
 
-The cells' PMOS wells moved to VDD18, SE gained its PCH clamp and the SEN
-lift, and the rest_hold testbench, the model_cell testbench and the rows
-resting_level, low_supply_hold and cell_margin were added. The column
-bench's mismatch samples at weak_nmos are not in CI yet (signoff/pending). The figures below come from `signoff sim` runs of single testbenches
-at the commits named, with the drawn read path extracted and every other
-block as its schematic. The commits from 9fb7078 to d261ca3 also had
-up-shifted wordline selects, which 218a4bb took out again (design failure
-22).
+The figures below come from `signoff sim` runs of single testbenches at the
+commits named, with the drawn read path extracted and every other block as
+its schematic. They include figures that the clean-clone run does not print
+and the runs behind the changes of the last commits. The commits from
+9fb7078 to d261ca3 had up-shifted wordline selects, which 218a4bb took out
+again (design failure 22).
 
 | Figure | Run | Value |
 |---|---|---|
@@ -234,38 +236,38 @@ are listed, each with its reason, in `signoff/pending`, which CI prints.
 
 ## 6. Run times
 
-A clean-clone run of commit 218a4bb had not finished when these pages were
-last written. From its run folders, each whole-macro corner took about 72
-minutes (errors 0 and 9 calibration clocks at weak_nmos, the first to end),
-a column run 3 to 6 minutes and a seu run 6 to 7 minutes, all on 8 busy
-cores. The macro's corners were 38 to 49 minutes before the cells' wells
-moved to VDD18; the cause is not found (signoff/pending, ci_time). The
-table further below is the run of 5a179b3.
+The clean-clone run of commit 2797bdd took 118 minutes from the start of
+`.ci/run` to its end (7080 s), 117 of them in the two sign-off runs; the
+main configuration's rows took 6742 s and its planted faults 301 s. The CPU
+time of the script and every process it started was 889 minutes user and 5
+minutes system. That is far over the 75 minutes aimed at and close to the
+120-minute limit (signoff/pending, ci_time). The commit after it runs 20
+fewer rest_hold samples, about 22 CPU-minutes less.
 
-The times below are the wall times of single runs in that `signoff run` of
-the main configuration, read from the modification times of each run's deck
-and log. It ran 8 simulations at a time on 8 cores, one ngspice thread each,
-so each run's CPU time is within a few percent of its wall time.
+The table below is made by tools/run_times.py from that run's folders: each
+run's wall time, from its deck to the last write of its log. It ran 8
+simulations at a time on 8 cores, one ngspice thread each, so a run's CPU
+time is close to its wall time, but every run is slowed by the others: a
+macro run alone took 253 s for its first 7 us, and 360 s beside seven
+others (Integration step of the benches, section 3). The five macro corners
+start first and set the length of the whole; the macro and column decks
+run with device bypass.
 
-| Bench | Simulated time of one run | Wall time of one run |
-|---|---|---|
-| macro, each of five corners | about 84 us (ramp, 9 calibration clocks, 66 test cycles) | 38 to 49 min |
-| column, each of five corners | about 16 us | 2.9 to 3.9 min |
-| column, each of 50 mismatch samples at slow | about 16 us | 2.4 to 3.7 min |
-| column_k, each of five corners | 4.5 us | 0.8 to 1.2 min |
-| cross_cal, each of five corners | eight column and column_k runs | 14 to 15 min |
-| seu, each of five corners | 7.5 us and 39.6 us | 3.8 to 4.9 min |
-| standby, each of five corners | 5 us | 1.8 to 2.3 min |
-| boost, each of five corners | 5.5 us | 0.1 to 2.6 min |
-| sense_amp, each corner and each of 40 samples | eleven runs of 200 ns | 0.4 to 1.0 min |
-| sense_xor, each of five corners | five runs of 400 ns | 0.3 to 0.5 min |
-| model, each of five corners | block decks at eleven conditions and one column_k run | 9 to 12 min |
-| controller_bench, controller_reset | Icarus | a few seconds |
-| controller_flow | OpenROAD flow and two timing sessions | about 1.5 min |
-| whole `.ci/run`: build, tests, both configurations with their planted faults | | 103 min |
-
-The five macro corners run side by side from the start and the other runs
-fill the remaining three cores. The planted faults run after the rows: the
-read-stack fault repeats the model testbench at every corner, which adds
-about 20 minutes at the end of the run. The drawn
-read-path configuration takes about a minute.
+| Testbench | Runs | Shortest run (min) | Longest run (min) | Total (CPU-min) |
+|---|---|---|---|---|
+| macro | 5 | 66.3 | 80.9 | 363 |
+| column | 55 | 2.5 | 4.4 | 188 |
+| cross_cal | 5 | 13.4 | 15.2 | 70 |
+| sense_amp | 45 | 1.2 | 1.9 | 68 |
+| model | 5 | 7.6 | 12.8 | 51 |
+| rest_hold | 40 | 0.9 | 1.5 | 45 |
+| seu | 5 | 6.2 | 9.6 | 39 |
+| boost | 5 | 3.5 | 4.3 | 19 |
+| standby | 5 | 2.3 | 4.9 | 17 |
+| model_cell | 5 | 1.2 | 3.0 | 11 |
+| column_k | 5 | 1.0 | 1.3 | 6 |
+| sense_xor | 5 | 0.9 | 1.1 | 5 |
+| controller_flow | 1 | 2.8 | 2.8 | 3 |
+| controller_reset | 1 | 0.0 | 0.0 | 0 |
+| controller_bench | 1 | 0.0 | 0.0 | 0 |
+| all | 188 | | | 885 |
