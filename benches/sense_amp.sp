@@ -66,10 +66,13 @@ CQ q 0 10f
 * RBL 20 mV under and 20 mV over REFL; wrong counts the two decisions that
 * came out the other way or not at all. offset_mv is the RBL step over REFL
 * at which the decision turns, by bisection over +-60 mV with the sample's
-* mismatch kept across the runs.
+* mismatch kept across the runs. A bisection run stops once either output
+* has regenerated to 90% of VDD, which decides it; a run that never gets
+* there is judged at its end, as the two resolution runs are.
 
 .csparam tmax = {tmax}
 .csparam half = {vdd/2}
+.csparam decided = {0.9*vdd}
 
 .control
 set num_threads=1
@@ -113,7 +116,10 @@ while count < 9
   let middle = (low + high)/2
   alterparam dvin = $&middle
   reset
+  stop when v(out) > $&decided
+  stop when v(outb) > $&decided
   tran 0.05n $&tstop 0 $&tmax
+  delete all
   let last = length(time) - 1
   if v(out)[last] gt v(outb)[last]
     let low = middle
