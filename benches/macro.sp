@@ -88,6 +88,10 @@ CQ15 q15 0 10f
 
 .control
 set num_threads=1
+* ngspice lowers trtol to 1 in any deck with XSPICE devices; 3 takes 30% less
+* CPU and moved no error count and no row's figure by over 1.6% at typical
+* and slow (Integration step of the benches, section 3).
+set xtrtol=3
 save clk rst_n cal_done cal_fail seq_done seq_late err0 err1 err2 err3 err4 err5 err6 err7 err8
 + i(vvdd) xdut.wwl0 xdut.xarr.xcol0.wblb
 stop when v(seq_late) > $&half

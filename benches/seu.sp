@@ -10,6 +10,10 @@
 .param o2 = 20n
 .param o3 = 30n
 .param o4 = 40n
+* Device bypass: a device whose terminals moved less than the tolerances
+* since the last iteration keeps its last evaluation; a struck node moves
+* far more than that (Integration step of the benches, section 3).
+.option bypass=1
 
 * ------------------------------------------------------------------------------
 * Supplies and pins

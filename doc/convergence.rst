@@ -51,6 +51,11 @@ boost          0.5 ns    0.125 ns   write_ns 37.31, vbst_peak 1.0440 V,    write
 standby        50 ns     12.5 ns    array_ua 0.8995                        array_ua 0.8995
 =============  ========  =========  =====================================  ==========================================
 
+The seu_cell bench (two lone DICE cells under hold strikes, commit after
+a3fe6ee) gave flips 0 and bench_errors 0 at every corner at both 8 ns and
+2 ns, and with the planted gate slip of tests/faults flips 5 at typical,
+slow, fast and weak_pmos and 6 at weak_nmos, at both steps.
+
 The sense amplifier's offset at typical moved by 1.2 mV between the two
 steps. It is the input at which the decision turns, found by bisection in
 0.23 mV steps, and is neither a count nor a time; the move is a fifth of the
@@ -120,13 +125,72 @@ column_k and the decks of cross_cal and the model testbench) runs with
 trtol lowered to 1, which ngspice does for any deck with XSPICE devices.
 The step-error tolerance, not the largest step, then sets most of the
 timepoints at the clock edges, where the run spends its time. Raising it
-again (``set xtrtol``) was tried and not kept. With xtrtol 7 the macro bench
+again (``set xtrtol``) was first tried and not kept. With xtrtol 7 the macro bench
 at typical took half the CPU time, but core_ua moved from 2.2017 to
 2.1577 uA (2.0%) and wbl_change_ns from 71.14 to 76.59 ns. In the column
 bench at typical, xtrtol 2 and 3 saved only 10 and 17% of the CPU time,
 and a trial at xtrtol 7 moved ref_gap_mv by 5.7 mV. A quarter-step
 run cannot show such an error, since the steps at the edges are already far
-below the largest step, so trtol 1 is kept as the reference.
+below the largest step, so trtol 1 is the reference.
+
+At commit a3fe6ee, with bypass in the macro and column decks, xtrtol 2 and 3
+were run again against trtol 1 (``signoff sim``, five to seven runs sharing
+8 cores; the typical figures at trtol 1 are those of the bypass table
+below).
+
+=============  ========  =====================================  =====================================  =====================================
+Testbench      Corner    trtol 1                                xtrtol 2                               xtrtol 3
+=============  ========  =====================================  =====================================  =====================================
+macro          typical   errors 0, cal_clocks 9,                errors 0, cal_clocks 9,                errors 0, cal_clocks 9,
+                         core_ua 2.7575, wwl_fall_ns 14.75,     core_ua 2.7468, wwl_fall_ns 15.00,     core_ua 2.7226, wwl_fall_ns 14.81,
+                         wbl_change_ns 71.15                    wbl_change_ns 72.36; 1545 s            wbl_change_ns 72.60; 1304 s
+macro          slow      errors 0, cal_clocks 9,                errors 0, cal_clocks 9,                errors 0, cal_clocks 9,
+                         core_ua 1.8787, wwl_fall_ns 94.08,     core_ua 1.8658, wwl_fall_ns 94.72,     core_ua 1.8483, wwl_fall_ns 94.94,
+                         wbl_change_ns 406.07; 1887 s           wbl_change_ns 414.69; 1574 s           wbl_change_ns 412.18; 1330 s
+column         typical   errors 0, k_final 3, write_ns 37.75,                                          errors 0, k_final 3, write_ns 38.04,
+                         access_ns 41.89, se_to_sa_ns 6.79,                                            access_ns 42.12, se_to_sa_ns 7.27,
+                         ref_gap_mv 47.19; 99 s                                                        ref_gap_mv 47.00; 72 s
+column         slow      errors 0, k_final 3, write_ns 246.67,                                         errors 0, k_final 3, write_ns 247.77,
+                         access_ns 277.02, se_to_sa_ns 47.85,                                          access_ns 278.16, se_to_sa_ns 49.05,
+                         ref_gap_mv 48.02; 561 s with five                                             ref_gap_mv 48.29; 398 s with five
+                         samples                                                                       samples
+=============  ========  =====================================  =====================================  =====================================
+
+In the macro bench xtrtol 3 took 30% less CPU than trtol 1. No error count
+or calibration moved; core_ua, the only figure of the macro's rows that is
+not a count, moved by 1.3% at typical (the corner of its row) and 1.6% at
+slow, and wwl_fall_ns by at most 0.9%. wbl_change_ns, printed to show that
+the WBL changes after the WWL has fallen, moved by 2.0% at typical and 1.5%
+at slow, about as much as at xtrtol 2 (1.7 and 2.1%), against a gap of 57
+and 311 ns to the WWL fall. The macro deck runs at xtrtol 3. At fast,
+weak_nmos and weak_pmos it also read and wrote without error and calibrated
+in 9 clocks at xtrtol 3.
+
+The column deck stays at trtol 1. There xtrtol 3 saved 27 to 29%, and read
+access moved by at most 1.1% over the nominal run and five samples at slow,
+but the sense amplifier stage se_to_sa_ns moved by 7% at typical (0.48 ns),
+past the 2% that a time is held to.
+
+The seu bench, which has no co-simulation and runs at ngspice's own trtol,
+was run with and without device bypass at commit a3fe6ee.
+
+=============  ========  =====================================  ==========================================
+Testbench      Corner    Figures without bypass                 Figures with bypass
+=============  ========  =====================================  ==========================================
+seu            typical   flips 0, read_errors 0,                flips 0, read_errors 0,
+                         bench_errors 0, rwl_ns 4.18,           bench_errors 0, rwl_ns 4.18,
+                         se_ns 27.21; 212 s                     se_ns 27.23; 125 s
+seu            weak_pmos flips 0, read_errors 1,                flips 0, read_errors 1,
+                         bench_errors 0, rwl_ns 43.61,          bench_errors 0, rwl_ns 43.60,
+                         se_ns 170.02; 200 s                    se_ns 169.66; 135 s
+=============  ========  =====================================  ==========================================
+
+The seu deck runs with bypass. A struck node moves far more than the
+tolerances, so the strike itself is never bypassed.
+
+Each offset bisection run of the sense_amp bench stops once either output
+has regenerated to 90% of VDD. Its 20 samples at typical gave the same
+offsets to the last digit as runs to the full 200 ns, in 17% less CPU.
 
 The column bench was run at a 16 ns largest step against 4 ns. It agreed at
 typical, but at slow read access moved by 1.42 ns and its stages by up to

@@ -351,7 +351,13 @@ its figure; the rest are open and stand in the pending list.
        read-stack fault moved to a short model testbench (model_cell), and
        the runs that take longest start first. The macro and column decks
        run with device bypass, which took a quarter off their CPU time and
-       moved no figure by more than 1.4%. CI still takes more than 75
+       moved no figure by more than 1.4%. The macro deck runs at xtrtol 3,
+       which took 30% off its CPU time and moved no row's figure by more
+       than 1.6%, and the seu deck with bypass; the sense_amp bisection
+       runs stop once decided (Integration step of the benches, section 3).
+       The DICE gate-slip fault is aimed at the seu_cell testbench (row
+       upset_cell, two lone cells under hold strikes, a second a corner)
+       instead of the whole seu testbench. CI still takes more than 75
        minutes (pending list, ci_time). The README's run-time table is made
        by tools/run_times.py from the clean-clone run.
      - README run-time table.

@@ -228,7 +228,7 @@ are listed, each with its reason, in `signoff/pending`, which CI prints.
 | `rtl/` | start-up controller |
 | `flow/` | OpenROAD flow script, configuration, constraints and corner timing of the controller |
 | `model/` | Python model of bitline swing, bit-error probability and the sense margin rule |
-| `benches/` | ngspice benches, their d_cosim drivers, the controller's Icarus benches, the model's block benches, the calibration cross-check and the crossings configuration |
+| `benches/` | ngspice benches (seu_cell: two lone DICE cells under hold strikes, at which the DICE fault is aimed), their d_cosim drivers, the controller's Icarus benches, the model's block benches, the calibration cross-check and the crossings configuration |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, convergence runs, crossings, plots and records |
 | `tests/` | tests, planted faults and test inputs |
