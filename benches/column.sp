@@ -151,6 +151,18 @@ if t_seq_done gt 0
     let missing = missing + 1
   end
 
+  * transitions of Q15 through mid-VDD18 in each read window; a read makes
+  * at most one, and a glitch on Q shows as two or more
+  let q_high   = v(q15) gt half18
+  let q_change = abs(q_high[1,last] - q_high[0,last-1])
+  let q_time   = time[1,last]
+  let in_r0    = (q_time gt t_r0) & (q_time le t_r0_end)
+  let in_r1    = (q_time gt t_r1) & (q_time le t_r1_end)
+  let q_edges0 = floor(mean(q_change*in_r0)*length(q_change) + 0.5)
+  let q_edges1 = floor(mean(q_change*in_r1)*length(q_change) + 0.5)
+  let q_edges  = max(q_edges0, q_edges1)
+  echo "q_edges = $&q_edges"
+
   * stages of the read of 1
   meas tran t_rwl1 when v(xdut.rwl0)=$&half rise=1 from=$&t_r1 to=$&t_r1_end
   meas tran t_se1 when v(xdut.xarr.xcol15.se)=$&half rise=1 from=$&t_r1 to=$&t_r1_end

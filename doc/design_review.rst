@@ -361,6 +361,15 @@ its figure; the rest are open and stand in the pending list.
        minutes (pending list, ci_time). The README's run-time table is made
        by tools/run_times.py from the clean-clone run.
      - README run-time table.
+   * - R45
+     - Q is scored only at the next rising edge, so a glitch on Q in a read
+       would pass every row; at fast the losing sense amplifier output
+       rises to 0.37 V in the first decision.
+     - minor
+     - The column bench counts Q15's transitions through mid-VDD18 in the
+       read of 0 and the read of 1 and prints the larger count as q_edges.
+     - column bench at every corner (row q_single_edge) and in its 50
+       mismatch samples at slow (row q_single_edge_mismatch), at most one.
    * - R47
      - Widths cannot give every ratioed core gate ten times more on current
        than leakage at weak_nmos under mismatch without breaking the core
