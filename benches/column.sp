@@ -70,6 +70,10 @@ xdut clk ce we a0 a1 a2 a3
 
 .control
 set num_threads=1
+* ngspice lowers trtol to 1 in any deck with XSPICE devices; 2 takes about
+* 20% less CPU and moved no count and no figure by over 2% at the five
+* corners (Integration step of the benches, section 3).
+set xtrtol=2
 save clk cal_rst_n cal_done cal_fail score seq_done err1 err0 k1 k0 q15
 save xdut.rwl0 xdut.xarr.xcol15.se xdut.xarr.xcol15.sao
 save xdut.xarr.xcol15.rbl xdut.xarr.xcol15.refl

@@ -166,10 +166,42 @@ and 311 ns to the WWL fall. The macro deck runs at xtrtol 3. At fast,
 weak_nmos and weak_pmos it also read and wrote without error and calibrated
 in 9 clocks at xtrtol 3.
 
-The column deck stays at trtol 1. There xtrtol 3 saved 27 to 29%, and read
-access moved by at most 1.1% over the nominal run and five samples at slow,
-but the sense amplifier stage se_to_sa_ns moved by 7% at typical (0.48 ns),
-past the 2% that a time is held to.
+In the column deck xtrtol 3 saved 27 to 29%, and read access moved by at
+most 1.1% over the nominal run and five samples at slow, but the sense
+amplifier stage se_to_sa_ns moved by 7% at typical (0.48 ns), past the 2%
+that a time is held to, so xtrtol 3 was not kept there.
+
+At the commit after 8ed8d9c, with Q's transitions counted, the column deck
+was run at trtol 1 and at xtrtol 2 at all five corners (``signoff sim
+--samples 0``, four to six runs sharing 8 cores; times from each run's deck
+to the last write of its log):
+
+=============  ========  ==========================================  ==========================================
+Testbench      Corner    trtol 1                                     xtrtol 2
+=============  ========  ==========================================  ==========================================
+column         typical   errors 0, k_final 3, q_edges 1,             errors 0, k_final 3, q_edges 1,
+                         write_ns 37.75, access_ns 41.89,            write_ns 37.74, access_ns 42.06,
+                         se_to_sa_ns 6.79, ref_gap_mv 47.19; 85 s    se_to_sa_ns 6.90, ref_gap_mv 47.14; 75 s
+column         slow      errors 0, k_final 3, q_edges 1,             errors 0, k_final 3, q_edges 1,
+                         write_ns 246.67, access_ns 277.02,          write_ns 247.22, access_ns 278.00,
+                         se_to_sa_ns 47.85, ref_gap_mv 48.02; 85 s   se_to_sa_ns 48.38, ref_gap_mv 48.16; 65 s
+column         fast      errors 0, k_final 3, q_edges 1,             errors 0, k_final 3, q_edges 1,
+                         write_ns 16.55, access_ns 14.83,            write_ns 16.43, access_ns 14.83,
+                         se_to_sa_ns 2.19, ref_gap_mv 49.53; 81 s    se_to_sa_ns 2.22, ref_gap_mv 48.73; 65 s
+column         weak_nmos errors 0, k_final 3, q_edges 1,             errors 0, k_final 3, q_edges 1,
+                         write_ns 59.58, access_ns 59.56,            write_ns 59.70, access_ns 59.61,
+                         se_to_sa_ns 11.46, ref_gap_mv 46.55; 78 s   se_to_sa_ns 11.49, ref_gap_mv 46.97; 60 s
+column         weak_pmos errors 0, k_final 3, q_edges 1,             errors 0, k_final 3, q_edges 1,
+                         write_ns 231.53, access_ns 238.86,          write_ns 233.21, access_ns 239.43,
+                         se_to_sa_ns 32.90, ref_gap_mv 47.97; 83 s   se_to_sa_ns 33.55, ref_gap_mv 48.85; 65 s
+=============  ========  ==========================================  ==========================================
+
+No count moved. The largest moves were se_to_sa_ns at weak_pmos by 1.98%
+(0.65 ns), ref_gap_mv at weak_pmos by 0.88 mV (1.8%) and at fast by 0.80 mV
+(1.6%), and write_ns by at most 0.7%; read access moved by at most 0.4%.
+xtrtol 2 took 12 to 24% less time. The column deck runs at xtrtol 2, and so
+do the calibration decks of cross_cal, which are built from it; the
+mismatch samples were not rerun for this comparison.
 
 The seu bench, which has no co-simulation and runs at ngspice's own trtol,
 was run with and without device bypass at commit a3fe6ee.
