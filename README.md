@@ -61,11 +61,8 @@ simulates those four leaves as extracted netlists (capacitance only).
 ## 2. Results
 
 The tables below are the `spec/table.md` files of the two `signoff run`s that
-`.ci/run` made in a clean clone of commit 2797bdd, with an empty HOME, on 8
-cores; the main configuration's rows took 112 minutes of it (section 6).
-The commit after it cut the rest_hold testbench's mismatch samples in CI
-from 20 to 10 at each corner, for CI time; the 20 of this run are the
-figures below.
+`.ci/run` made in a clean clone of commit 568aa1d, with an empty HOME, on 8
+cores; the main configuration's rows took 45 minutes of it (section 6).
 
 The first table is the main configuration, `signoff/indigo_latch.toml`. In
 every one of its benches the four drawn leaves of the read path (precharge,
@@ -87,10 +84,10 @@ is the run that gave it.
 | Checkerboard and inverse, bit errors after calibration, 1 MHz, typical | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | Checkerboard and inverse, bit errors after calibration, 1 MHz, every corner | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | Controller clocks from reset release to calibration done | at most 64 | 9 | clocks | typical | 9 | 9 | met on the schematic |
-| Core supply current, reads and writes alternating at 1 MHz | at most 3 | 2.7575 | uA | typical | 2.7575 | 2.7575 | met on the schematic |
-| Read access, clock to 1.8 V output, critical column | at most 300 | 277.02 | ns | slow | 277.02 | 277.02 | met on the schematic |
+| Core supply current, reads and writes alternating at 1 MHz | at most 3 | 2.7226 | uA | typical | 2.7226 | 2.7226 | met on the schematic |
+| Read access, clock to 1.8 V output, critical column | at most 300 | 278 | ns | slow | 278 | 278 | met on the schematic |
 | Critical-column read errors after calibration, worst-case leakage loads | at most 0 | 0 | bits | slow sample 1 | 0 | 0 | met on the schematic |
-| Boosted write, clock to the last of the four storage nodes flipped | at most 500 | 281.87 | ns | slow sample 42 | 228.51 | 281.87 | met on the schematic |
+| Boosted write, clock to the last of the four storage nodes flipped | at most 500 | 282.08 | ns | slow sample 42 | 227.64 | 282.08 | met on the schematic |
 | 70 ps, plus or minus 75 uA on any single storage node, hold and read | at most 0 | 0 | cells | typical | 0 | 0 | met on the schematic |
 | Array standby leakage | at most 1 | 15.94 | uA | fast | 15.94 | 15.94 | missed on the schematic (stretch) |
 | Model bitline swing at sense enable against the transistors | at most 15 | 14.941 | % | weak_nmos | 0.71191 | 14.941 | met on the schematic |
@@ -101,7 +98,7 @@ is the run that gave it.
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.284 | ns | typical | 0.284 | 0.284 | met |
 | Weak-cell reads calibrated at one corner of the temperature and supply range and read at the opposite one, four ways | at most 0 | 202 | bits | fast | 0 | 202 | missed on the schematic |
 | Critical-column calibration, scored writes and reads, every corner | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
-| Wordlines, SEN, SE and sense latch nodes off their rail in precharge, idle and access before launch | at most 50 | 46.453 | mV | weak_nmos sample 1 | 6.6845 | 46.453 | met on the schematic |
+| Wordlines, SEN, SE and sense latch nodes off their rail in precharge, idle and access before launch | at most 50 | 46.453 | mV | weak_nmos sample 1 | 6.7873 | 46.453 | met on the schematic |
 | Critical-column cells that lose their data through 10 us at a 0.45 V core supply | at most 0 | 0 | cells | weak_nmos sample 1 | 0 | 0 | met on the schematic |
 | Sense amplifier input offset, 3 sigma about the mean, 20 samples | at most 20 | 26.828 | mV | typical, 3sigma of 20 samples | -19.82 | 26.828 | missed on the schematic |
 | RBL swing at SE with three active dummies; VREF gap of 50 mV plus 3 sigma of offset | at least 65 | 147.16 | mV | weak_nmos | 147.16 | 559.88 | met on the schematic |
@@ -113,6 +110,9 @@ is the run that gave it.
 | Replica XOR trip to SE at the column | at most 50 | 48.85 | ns | slow | 2.4491 | 48.85 | met on the schematic |
 | Smallest over largest RRBL drop at the SE trip, 0 and 70 C, 0.54 and 0.66 V; one calibration step buys 0.75 | at least 0.75 | 0.42024 |  | weak_nmos | 0.42024 | 0.80655 | missed on the schematic |
 | VBST droop from the boost peak to the end of the access phase | at most 10 | 0.23091 | % of VDD | fast | 0 | 0.23091 | met on the schematic |
+| Q15 transitions through mid-VDD18 in the read of 0 and the read of 1, critical column | at most 1 | 1 | transitions | typical | 1 | 1 | met on the schematic |
+| Q15 transitions through mid-VDD18 in the read of 0 and the read of 1, critical column, 50 samples | at most 1 | 1 | transitions | slow sample 1 | 1 | 1 | met on the schematic |
+| Two lone DICE cells in hold, 70 ps at plus or minus 75 uA on each storage node, both states | at most 0 | 0 | strikes | typical | 0 | 0 | met on the schematic |
 | Array standby leakage at every corner, printed only | at most 1 | 30.082 | uA | weak_nmos | 0.067738 | 30.082 | missed on the schematic (stretch) |
 
 The second table is the drawn read path, `signoff/indigo_latch_read_path.toml`,
@@ -134,16 +134,17 @@ their reasons and best figures, and the attempts made on each are recorded in
 In the same run the whole macro wrote and read the checkerboard and its
 inverse with zero errors at all five corners and calibrated in 9 clocks, and
 the calibration chose three active dummies (k = 3) at every corner. Read
-access in the critical column was 41.9 ns at typical, 238.9 ns at weak_pmos
-and 277.0 ns at slow. The model agrees with the transistor column within
-0.7 to 14.94% (14.94% at weak_nmos, against 15), and its sense margin rule
-holds at every corner, by 7.2 mV at weak_nmos. The sense amplifier's offset
-missed its row at typical and slow (design failure 24). Two planted faults
-were caught, the minimum-width read stack by the cell margin row and the
-skipped confirmation by the controller bench; the DICE gate slip could not
-be applied, as its patch no longer matched the cell's schematic after the
-well port was added. The commit after the run remade that patch for the
-present schematic.
+access in the critical column was 42.1 ns at typical, 239.4 ns at weak_pmos
+and 278.0 ns at slow, and Q15 made one transition in each read at every
+corner and in each of the 50 samples at slow. The model agrees with the
+transistor column within 0.7 to 14.94% (14.94% at weak_nmos, against 15),
+and its sense margin rule holds at every corner, by 7.2 mV at weak_nmos. The
+weak-cell cross-check read wrong at fast (202 bits) and without error at the
+other four corners. The sense amplifier's offset missed its row at typical
+(design failure 24). All three planted faults were caught: the
+minimum-width read stack by the cell margin row, the skipped confirmation by
+the controller bench, and the DICE gate slip by the seu_cell testbench (5 to
+6 upsets a corner).
 
 ### 2.1 Figures from single-bench runs
 
@@ -165,10 +166,10 @@ again (design failure 22).
 | Sense amplifier resolution at slow | sense_amp, slow, d261ca3 | 47.16 ns |
 | Read access at slow, critical column | column, slow, 9fb7078 | 277.4 ns, 0 errors, k_final 3 |
 | Upset at weak_pmos | seu, weak_pmos, b386ea7 | 0 flips, 1 struck read wrong (design failure 21) |
-| Model agreement, worst corner | model, weak_nmos, unfinished clean-clone run of 218a4bb | 14.94% (8.80% at fast, 5.77% at typical) |
+| Model agreement, worst corner | model, weak_nmos, clean-clone run of 568aa1d | 14.94% (8.80% at fast, 5.77% at typical) |
 | Model sense margin at weak_nmos | model_cell, weak_nmos, 73d5f12 | 7.20 mV |
-| Whole macro, every corner | macro, unfinished clean-clone run of 218a4bb | 0 errors, 9 calibration clocks |
-| Core current at typical | macro, typical, same run | 2.752 uA (2.2017 uA at c562946, with only the wells changed) |
+| Whole macro, every corner | macro, clean-clone run of 568aa1d | 0 errors, 9 calibration clocks |
+| Core current at typical | macro, typical, same run | 2.7226 uA (2.2017 uA at c562946, with only the wells changed) |
 
 ## 3. Use
 
@@ -236,38 +237,57 @@ are listed, each with its reason, in `signoff/pending`, which CI prints.
 
 ## 6. Run times
 
-The clean-clone run of commit 2797bdd took 118 minutes from the start of
-`.ci/run` to its end (7080 s), 117 of them in the two sign-off runs; the
-main configuration's rows took 6742 s and its planted faults 301 s. The CPU
-time of the script and every process it started was 889 minutes user and 5
-minutes system. That is far over the 75 minutes aimed at and close to the
-120-minute limit (signoff/pending, ci_time). The commit after it runs 20
-fewer rest_hold samples, about 22 CPU-minutes less.
+The clean-clone run of commit 568aa1d took 48 minutes from the start of
+`.ci/run` to its end (2899 s), 47 of them in the two sign-off runs; the
+main configuration's rows took 2718 s and its planted faults 161 s. The CPU
+time of the script and every process it started was 352 minutes user and 2
+minutes system. Up to nine single-bench simulations of the sense amplifier
+ran beside it at the lowest priority (nice 19) from its fourth minute on.
 
-The table below is made by tools/run_times.py from that run's folders: each
-run's wall time, from its deck to the last write of its log. It ran 8
+The same benches ran about twice as long in the clean-clone run of 2797bdd
+(118 minutes, 889 CPU-minutes): boost, standby, model and model_cell, which
+did not change between the two commits, took 1.7 to 2.2 times their present
+time there. The machine of that run was slower, so a like machine would
+take about 95 minutes for the present commit, over the 75 aimed at
+(signoff/pending, ci_time). Against that run, the commits since cut the
+macro deck's CPU by 30% (xtrtol 3), the column deck's by about 20% (xtrtol
+2), the seu deck's by about 40% (device bypass) and the sense amplifier's
+offset runs by 17% (each stops at its decision), and moved the DICE fault to
+a testbench of two cells (Integration step of the benches, section 3).
+
+The tables below are made by tools/run_times.py from that run's folders:
+each run's wall time, from its deck to the last write of its log. It ran 8
 simulations at a time on 8 cores, one ngspice thread each, so a run's CPU
-time is close to its wall time, but every run is slowed by the others: a
-macro run alone took 253 s for its first 7 us, and 360 s beside seven
-others (Integration step of the benches, section 3). The five macro corners
-start first and set the length of the whole; the macro and column decks
-run with device bypass.
+time is close to its wall time. The five macro corners start first and set
+the length of the whole.
+
+Main configuration, `signoff/indigo_latch.toml`:
 
 | Testbench | Runs | Shortest run (min) | Longest run (min) | Total (CPU-min) |
 |---|---|---|---|---|
-| macro | 5 | 66.3 | 80.9 | 363 |
-| column | 55 | 2.5 | 4.4 | 188 |
-| cross_cal | 5 | 13.4 | 15.2 | 70 |
-| sense_amp | 45 | 1.2 | 1.9 | 68 |
-| model | 5 | 7.6 | 12.8 | 51 |
-| rest_hold | 40 | 0.9 | 1.5 | 45 |
-| seu | 5 | 6.2 | 9.6 | 39 |
-| boost | 5 | 3.5 | 4.3 | 19 |
-| standby | 5 | 2.3 | 4.9 | 17 |
-| model_cell | 5 | 1.2 | 3.0 | 11 |
-| column_k | 5 | 1.0 | 1.3 | 6 |
-| sense_xor | 5 | 0.9 | 1.1 | 5 |
-| controller_flow | 1 | 2.8 | 2.8 | 3 |
+| macro | 5 | 27.5 | 30.9 | 144 |
+| column | 55 | 1.0 | 1.6 | 73 |
+| cross_cal | 5 | 5.8 | 6.4 | 30 |
+| model | 5 | 3.5 | 5.5 | 23 |
+| sense_amp | 45 | 0.3 | 0.7 | 22 |
+| seu | 5 | 2.9 | 3.2 | 15 |
+| rest_hold | 20 | 0.5 | 0.7 | 13 |
+| boost | 5 | 2.1 | 2.3 | 11 |
+| standby | 5 | 1.6 | 2.6 | 10 |
+| model_cell | 5 | 0.6 | 1.5 | 5 |
+| column_k | 5 | 0.5 | 0.6 | 3 |
+| sense_xor | 5 | 0.3 | 0.4 | 2 |
+| controller_flow | 1 | 1.4 | 1.4 | 1 |
+| seu_cell | 5 | 0.0 | 0.0 | 0 |
 | controller_reset | 1 | 0.0 | 0.0 | 0 |
 | controller_bench | 1 | 0.0 | 0.0 | 0 |
-| all | 188 | | | 885 |
+| all | 173 | | | 352 |
+
+Drawn read path, `signoff/indigo_latch_read_path.toml`, run beside it:
+
+| Testbench | Runs | Shortest run (min) | Longest run (min) | Total (CPU-min) |
+|---|---|---|---|---|
+| sense_amp | 5 | 0.5 | 0.8 | 3 |
+| up_shifter | 5 | 0.1 | 0.2 | 0 |
+| precharge | 5 | 0.0 | 0.0 | 0 |
+| all | 15 | | | 4 |
