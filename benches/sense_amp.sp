@@ -57,6 +57,9 @@ XSC se pch 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=
 XUS out outb q vdd vdd18 0 up_shifter
 CQ q 0 10f
 
+* output split, which ends a decision run
+BSPLIT split 0 V = v(out) - v(outb)
+
 * ------------------------------------------------------------------------------
 * Runs and figures
 * ------------------------------------------------------------------------------
@@ -66,18 +69,30 @@ CQ q 0 10f
 * RBL 20 mV under and 20 mV over REFL; wrong counts the two decisions that
 * came out the other way or not at all. offset_mv is the RBL step over REFL
 * at which the decision turns, by bisection over +-60 mV with the sample's
-* mismatch kept across the runs. A bisection run stops once either output
-* has regenerated to 90% of VDD, which decides it; a run that never gets
-* there is judged at its end, as the two resolution runs are.
+* mismatch kept across the runs. A bisection run stops once the outputs
+* are 80% of VDD apart, which decides it; a run that never gets there is
+* judged at its end, as the two resolution runs are.
+* nonmonotonic counts the checks that follow the search and fail: at both
+* ends of the range and 2 mV either side of the offset, the outputs must
+* stand at least 5% of VDD apart, on the side that the input calls for,
+* when they have parted by 80% or at 400 ns. Near the offset the latch
+* regenerates from a small difference, which takes up to 150 ns from SE at
+* slow and over 300 ns in some samples at weak_pmos, hence the longer run
+* and the small split asked for. offset_mv is printed only when all four
+* hold.
 
 .csparam tmax = {tmax}
 .csparam half = {vdd/2}
-.csparam decided = {0.9*vdd}
+.csparam apart = {0.8*vdd}
+.csparam apart_neg = {-0.8*vdd}
+.csparam parted = {0.05*vdd}
+.csparam parted_neg = {-0.05*vdd}
 
 .control
 set num_threads=1
-save se out outb xsx.x1
+save se out outb split xsx.x1
 let tstop = 200e-9
+let tcheck = 400e-9
 let resolution = vector(2)
 let wrong = 0
 let index = 0
@@ -85,6 +100,10 @@ let low = -0.06
 let high = 0.06
 let middle = 0
 let count = 0
+let offset = 0
+let nonmonotonic = 0
+let checks = vector(4)
+let probe_dv = 0
 foreach step -0.02 0.02
   alterparam dvin = $step
   reset
@@ -116,8 +135,8 @@ while count < 9
   let middle = (low + high)/2
   alterparam dvin = $&middle
   reset
-  stop when v(out) > $&decided
-  stop when v(outb) > $&decided
+  stop when v(split) > $&apart
+  stop when v(split) < $&apart_neg
   tran 0.05n $&tstop 0 $&tmax
   delete all
   let last = length(time) - 1
@@ -128,8 +147,37 @@ while count < 9
   end
   let count = count + 1
 end
-let offset_mv = (low + high)/2*1000
-echo "offset_mv = $&offset_mv"
+let offset = (low + high)/2
+let checks[0] = -0.06
+let checks[1] = offset - 0.002
+let checks[2] = offset + 0.002
+let checks[3] = 0.06
+let index = 0
+while index < 4
+  let probe_dv = checks[index]
+  alterparam dvin = $&probe_dv
+  reset
+  stop when v(split) > $&apart
+  stop when v(split) < $&apart_neg
+  tran 0.05n $&tcheck 0 $&tmax
+  delete all
+  let last = length(time) - 1
+  let out_wins  = v(split)[last] gt parted
+  let outb_wins = v(split)[last] lt parted_neg
+  if index lt 2
+    let nonmonotonic = nonmonotonic + (out_wins eq 0)
+  else
+    let nonmonotonic = nonmonotonic + (outb_wins eq 0)
+  end
+  let index = index + 1
+end
+echo "nonmonotonic = $&nonmonotonic"
+if nonmonotonic eq 0
+  let offset_mv = offset*1000
+  let offset_size_mv = abs(offset_mv)
+  echo "offset_mv = $&offset_mv"
+  echo "offset_size_mv = $&offset_size_mv"
+end
 .endc
 
 .end

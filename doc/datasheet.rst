@@ -304,6 +304,10 @@ in CI; 20 at each in single-bench runs, README section 2.1).
    :start-after: .. read path begin
    :end-before: .. read path end
 
+.. include:: datasheet_tables.rst
+   :start-after: .. offset begin
+   :end-before: .. offset end
+
 The up-shifter delay at fast is timed from the mid-VDD crossing of the
 sense amplifier output, which the losing output already passes in its first
 decision. In the critical column at fast the same stage takes a few

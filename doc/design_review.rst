@@ -342,6 +342,21 @@ its figure; the rest are open and stand in the pending list.
        CI yet, for CI time (pending list).
      - rest_hold bench at weak_nmos and fast, 10 samples each in CI and 20
        in single-bench runs (row resting_level).
+   * - R39
+     - At weak_nmos the reset PMOS on DA and DB, their gates at VDD, leak
+       into the integrating nodes, and the offset was sampled at typical
+       and slow only, with no check that a decision is monotonic in the
+       input.
+     - major
+     - The offset is sampled at every corner, and the search checks the
+       decision at both ends of its range and 2 mV either side of the
+       offset, printing the offset only when all four are right. A cell
+       with its reset PMOS on PCH_N, 1.2 V beyond the rail, and a stronger
+       NOR latch was tried on the schematic and drawn, but the drawing
+       missed the resolution row at slow, so it is not in the product
+       (design failures 19 and 25; pending list).
+     - sense_amp bench at every corner with 20 samples (rows
+       sense_offset, sense_decision_mismatch and sense_monotonic).
    * - R43
      - CI took 103 minutes on 8 cores (692 CPU-minutes) against the
        120-minute limit, with no room for more mismatch corners or a drawn

@@ -458,18 +458,50 @@ Cause
    14.5 ns there against 4.2 ns at typical, so the leakage acts for longer.
 
 Attempts
-   None in this design; it was found by the model testbench.
+   A 0.42/0.35 um LVT PMOS at fs, 70 C and 0.54 V, with 0.27 V across it,
+   leaks 170 nA with its gate at VDD, 66 nA as two in series, 26 nA as a
+   standard-threshold device (which gives too little reset current at
+   weak_pmos: 44 pA on at sf, 0 C), 1.9 nA with its well at VDD18 (3.2 nA on
+   at sf, 0 C) and 0.3 pA with its gate at 1.98 V. The reset PMOS now take
+   PCH_N, the 1.8 V precharge gate, in the tries below, so they are 1.2 to
+   1.4 V beyond the rail through the whole access phase. DA and DB then
+   float from the end of precharge until SE; the tail, off, leaks 0.15 nA at
+   ff, 70 C, which moves them by under a millivolt in that wait.
+
+   The sense_amp testbench on the schematic at weak_nmos, 20 samples of one
+   draw set (signoff sim, commit after 37c61a2):
+
+   ========================================  ===========  ========  ======
+   Cell                                      Sigma (mV)   3 sigma   Wrong
+   ========================================  ===========  ========  ======
+   reset gate on SE                          10.69        32.06     3
+   reset gate on PCH_N                       8.72         26.15     0
+   and 2.6 um cross NMOS in the latch        6.97         20.90     0
+   and 6 um feedback PMOS                    6.64         19.92     0
+   and 6 um input PMOS in the latch          6.79         20.38     0
+   and a 16 um pair with a 24 um tail        5.89         17.68     0
+   ========================================  ===========  ========  ======
+
+   Wrong counts the decisions at 20 mV either way that came out the other
+   way or not at all. The 16 um pair took the resolution at slow from 34.9
+   to 47.6 ns on the schematic, with about 13 ns more on the drawn cell, so
+   it was not kept.
 
 Fix
-   None yet. The sense margin rule still holds at weak_nmos by 7 mV, but
-   the model gives a bit-error probability of 2e-4 for a read of 0 there
-   and a 54% chance that one of the 256 cells reads wrong. Nearly all of
-   that chance is word 15, the check word, whose read stacks are weakened
-   for calibration: its median cell swings 75 mV at k = 3 there against
-   160 mV for a data cell, so a column whose amplifier sits 25 mV off loses
-   it. Counting word 15's cells as data cells, the chance is 0.18%, and
-   with the 6 mV sigma of typical it is 2.7%. The item stands in the
-   pending list.
+   Not in the product yet. The schematic with the reset on PCH_N, 2.6 um
+   cross NMOS and 6 um feedback PMOS in the NOR latch (design failure 25)
+   gave, over 20 samples at each corner, 3 sigma of 18.20 (typical), 18.63
+   (slow), 18.71 (fast), 20.81 (weak_nmos, 17 samples printed, three failed
+   the monotonic check) and 21.45 mV (weak_pmos), with no wrong decision.
+   The input pair's own 4.8 mV is then the larger part of the sigma. A
+   drawing of that cell with the pair interdigitated (ABBAABBA, 1 um
+   fingers, dummies at both ends) and DA/DB and OUT/OUTB mirrored passed DRC
+   and LVS, but its resolution at slow was 64.5 ns against the 50 ns row
+   (47.2 ns for the present drawing): the 1 um fingers add about 5.5 ns and
+   the 0.75 um tail fingers 2.4 ns on the extracted devices alone, and the
+   longer DA/DB, tail and output wiring about 22 ns. It is also 20.3 um
+   wide against the 17.3 um column pitch. The present cell stays in the
+   product and the offset rows stand in the pending list.
 
 20. Array cells that lose their data under 0.46 V at weak_nmos
 ==============================================================
@@ -645,3 +677,40 @@ Fix
    pair harder, with RBL and VREF coupled alike in the drawn cell, and the
    column runs for read access at slow. The row stands in the pending
    list.
+
+25. Sense latch that does not regenerate at weak_nmos
+=====================================================
+
+Case
+   With the reset PMOS on PCH_N (design failure 19), the sense_amp
+   testbench at weak_nmos gave a nominal offset of 5.0 mV on the
+   schematic. Its outputs at 20 mV either way reached 0.54 V and 0.07 V,
+   but with 2 mV they stood at 0.50 and 0.48 V at the end of a 120 ns run,
+   about 60 ns after SE, so the decision was read from two nearly equal
+   outputs.
+
+Cause
+   At fs, 70 C the winner's feedback PMOS, its gate at VDD, leaks about as
+   much as a 1.3 um cross NMOS sinks with its gate at VDD, and once DA and
+   DB have both fallen the NOR latch is a pair of cross-coupled inverters
+   with a loop gain near one. The up-shifter's output buffer sits on XB
+   only, so OUT and OUTB carry unequal loads, which sets the 3.4 mV nominal
+   offset at fast on the schematic (-0.1 mV with a second up-shifter
+   mirrored on the outputs).
+
+Fix
+   Not in the product yet. On the schematic, cross NMOS of 2.6 um, feedback
+   PMOS of 6 um and a dummy output buffer on the up-shifter's X: with 2 mV
+   either way the outputs part fully, to 0.54 and 0.02 V, in the same run,
+   and the nominal offsets became 0.12 (typical), 0.12 (slow), 0.82 (fast),
+   1.29 (weak_nmos) and 0.59 mV (weak_pmos).
+
+   The sense_amp testbench checks the decision at both ends of the search
+   and 2 mV either side of the offset. At weak_nmos the schematic cell of
+   these tries decides the wrong way for inputs within about 1 mV of its
+   balance point (a sweep in 1 mV steps gave the right side from -8 to -2
+   mV, the wrong side at -1 and +1 mV, no decision within 400 ns at 0 mV
+   and the right side from +2 to +8 mV), so the check fails there. The
+   suspected cause, not measured on its own, is that the first output to
+   rise kicks its own latch input through the input PMOS's gate-drain
+   capacitance.

@@ -428,6 +428,30 @@ def hold_table(run):
     return fragment("hold", sentence, simple_table(header, rows))
 
 
+def offset_table(run):
+    corners = run.specs["sense_offset"]["corners"]
+    header = ["Corner", "Samples", "Offset printed", "Mean (mV)", "Sigma (mV)",
+              "3 sigma (mV)", "Least (mV)", "Greatest (mV)", "Failed checks", "Wrong decisions"]
+    rows = []
+    for corner in corners:
+        samples = run.samples("sense_amp", corner)
+        values = [float(run.printed("sense_amp", sample)["offset_mv"][-1]) for sample in samples
+                  if "offset_mv" in run.printed("sense_amp", sample)]
+        failed = sum(run.figure("sense_amp", "nonmonotonic", sample) > 0 for sample in samples)
+        wrong = sum(run.figure("sense_amp", "wrong", sample) for sample in samples)
+        spread = [number(statistics.fmean(values)), number(statistics.stdev(values)),
+                  number(3 * statistics.stdev(values)), number(min(values)),
+                  number(max(values))] if len(values) > 1 else ["", "", "", "", ""]
+        rows.append([corner, str(len(samples)), str(len(values))] + spread +
+                    [str(failed), number(wrong)])
+    sentence = (f"The sense amplifier's input offset over its fixed-seed mismatch samples "
+                f"is given in the next table ({run.label()}). An offset is printed only when "
+                f"the decisions at both ends of the search and 2 mV either side of it were "
+                f"right; a sample whose checks failed counts under failed checks. Wrong "
+                f"decisions are those at 20 mV either way. {netlist_sentence(run, ['sense_amp'])}")
+    return fragment("offset", sentence, simple_table(header, rows))
+
+
 def replica_table(run):
     entries = []
     for k in range(1, 5):
@@ -579,6 +603,7 @@ def main():
         lines += column_table(main_run)
         lines += mismatch_table(main_run)
         lines += hold_table(main_run)
+        lines += offset_table(main_run)
         lines += model_table(main_run)
         lines += replica_table(main_run)
         lines += blocks_table(main_run)
