@@ -71,7 +71,9 @@ BSPLIT split 0 V = v(out) - v(outb)
 * at which the decision turns, by bisection over +-60 mV with the sample's
 * mismatch kept across the runs. A bisection run stops once the outputs
 * are 80% of VDD apart, which decides it; a run that never gets there is
-* judged at its end, as the two resolution runs are.
+* judged at its end, as the two resolution runs are. ngspice sometimes
+* breaks a run off at its first point after an earlier run met its stop
+* condition; such a run is started again.
 * nonmonotonic counts the checks that follow the search and fail: at both
 * ends of the range and 2 mV either side of the offset, the outputs must
 * stand at least 5% of VDD apart, on the side that the input calls for,
@@ -138,6 +140,9 @@ while count < 9
   stop when v(split) > $&apart
   stop when v(split) < $&apart_neg
   tran 0.05n $&tstop 0 $&tmax
+  if length(time) lt 3
+    tran 0.05n $&tstop 0 $&tmax
+  end
   delete all
   let last = length(time) - 1
   if v(out)[last] gt v(outb)[last]
@@ -160,6 +165,9 @@ while index < 4
   stop when v(split) > $&apart
   stop when v(split) < $&apart_neg
   tran 0.05n $&tcheck 0 $&tmax
+  if length(time) lt 3
+    tran 0.05n $&tcheck 0 $&tmax
+  end
   delete all
   let last = length(time) - 1
   let out_wins  = v(split)[last] gt parted
