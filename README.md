@@ -61,8 +61,11 @@ simulates those four leaves as extracted netlists (capacitance only).
 ## 2. Results
 
 The tables below are the `spec/table.md` files of the two `signoff run`s that
-`.ci/run` made in a clean clone of commit 568aa1d, with an empty HOME, on 8
-cores; the main configuration's rows took 45 minutes of it (section 6).
+`.ci/run` made in a clean clone of commit 763b13a, with an empty HOME, on 8
+cores; the main configuration's rows took 51 minutes of it (section 6). In
+that run ngspice broke one sense amplifier run off at its first point (slow,
+sample 5), so the three sense amplifier rows with samples show an error
+there; the commit after it starts such a run again.
 
 The first table is the main configuration, `signoff/indigo_latch.toml`. In
 every one of its benches the four drawn leaves of the read path (precharge,
@@ -100,13 +103,15 @@ is the run that gave it.
 | Critical-column calibration, scored writes and reads, every corner | at most 0 | 0 | bits | typical | 0 | 0 | met on the schematic |
 | Wordlines, SEN, SE and sense latch nodes off their rail in precharge, idle and access before launch | at most 50 | 46.453 | mV | weak_nmos sample 1 | 6.7873 | 46.453 | met on the schematic |
 | Critical-column cells that lose their data through 10 us at a 0.45 V core supply | at most 0 | 0 | cells | weak_nmos sample 1 | 0 | 0 | met on the schematic |
-| Sense amplifier input offset, 3 sigma about the mean, 20 samples | at most 20 | 26.828 | mV | typical, 3sigma of 20 samples | -19.82 | 26.828 | missed on the schematic |
+| Sense amplifier input offset, 3 sigma about the mean, 20 samples | at most 20 |  | mV |  |  |  | not measured |
 | RBL swing at SE with three active dummies; VREF gap of 50 mV plus 3 sigma of offset | at least 65 | 147.16 | mV | weak_nmos | 147.16 | 559.88 | met on the schematic |
 | RBL swing at SE with three active dummies over four | at least 1.15 | 1 |  | weak_pmos | 1 | 1.207 | missed on the schematic |
 | Model sense margin of a 3-sigma weak cell, fast replica and 3-sigma sense error, calibrated and read at any end of the temperature and supply range | at least 0 | 7.1969 | mV | weak_nmos | 7.1969 | 26.433 | met on the schematic |
 | Model sense margin of a 3-sigma weak cell, fast replica and 3-sigma sense error, calibrated and read at the corner | at least 0 | 7.1969 | mV | weak_nmos | 7.1969 | 29.404 | met on the schematic |
 | Sense amplifier resolution from SE, 20 mV either way | at most 50 | 47.162 | ns | slow | 2.2344 | 47.162 | met on the schematic |
 | Sense amplifier decisions wrong at 20 mV either way | at most 0 | 0 | decisions | typical | 0 | 0 | met on the schematic |
+| Sense amplifier decisions wrong at 20 mV either way, 20 samples | at most 0 |  | decisions |  |  |  | not measured |
+| Sense amplifier decisions that fail at the ends of the offset search and 2 mV either side of the offset, 20 samples | at most 0 |  | checks |  |  |  | not measured |
 | Replica XOR trip to SE at the column | at most 50 | 48.85 | ns | slow | 2.4491 | 48.85 | met on the schematic |
 | Smallest over largest RRBL drop at the SE trip, 0 and 70 C, 0.54 and 0.66 V; one calibration step buys 0.75 | at least 0.75 | 0.42024 |  | weak_nmos | 0.42024 | 0.80655 | missed on the schematic |
 | VBST droop from the boost peak to the end of the access phase | at most 10 | 0.23091 | % of VDD | fast | 0 | 0.23091 | met on the schematic |
@@ -124,6 +129,7 @@ RBL input device wired to DB) is caught by LVS.
 |---|---|---|---|---|---|---|---|
 | Read line, 45 fF and a sense amplifier input, from 0 V to 10 mV under VDD, in half the 500 ns precharge phase | at most 250 | 108.09 | ns | weak_pmos | 5.183 | 108.09 | met |
 | Sense amplifier resolution from SE, 20 mV either way, drawn read path | at most 50 | 47.162 | ns | slow | 2.2344 | 47.162 | met |
+| Sense amplifier input offset of the drawn amplifier, nominal devices, either sign | at most 2 |  | mV |  |  |  | not measured |
 | XOR first node at mid-rail to SE at the column, RRBL ramped in 20 ns, drawn read path | at most 50 | 40.996 | ns | slow | 3.4276 | 40.996 | met |
 | Sense amplifier output to Q at half VDD18, 10 fF and a kit buffer; the read budget's 35 ns | at most 35 | 360.6 | ns | fast | 10.528 | 360.6 | missed |
 
@@ -140,8 +146,13 @@ corner and in each of the 50 samples at slow. The model agrees with the
 transistor column within 0.7 to 14.94% (14.94% at weak_nmos, against 15),
 and its sense margin rule holds at every corner, by 7.2 mV at weak_nmos. The
 weak-cell cross-check read wrong at fast (202 bits) and without error at the
-other four corners. The sense amplifier's offset missed its row at typical
-(design failure 24). All three planted faults were caught: the
+other four corners. The sense amplifier's offset, now sampled at every
+corner, missed its row everywhere (3 sigma 23.3 mV at typical, 35.9 at fast,
+55.5 at weak_nmos and 36.2 at weak_pmos), and with mismatch its decisions
+at 20 mV either way went wrong 5, 8 and 7 times in 40 at fast, weak_nmos and
+weak_pmos (design failures 19, 24 and 25). The drawn amplifier's nominal
+offset was 3.40 mV at typical and 4.80 mV at weak_pmos against 2 mV, and at
+fast its decision was not monotonic near the offset. All three planted faults were caught: the
 minimum-width read stack by the cell margin row, the skipped confirmation by
 the controller bench, and the DICE gate slip by the seu_cell testbench (5 to
 6 upsets a corner).
@@ -166,9 +177,9 @@ again (design failure 22).
 | Sense amplifier resolution at slow | sense_amp, slow, d261ca3 | 47.16 ns |
 | Read access at slow, critical column | column, slow, 9fb7078 | 277.4 ns, 0 errors, k_final 3 |
 | Upset at weak_pmos | seu, weak_pmos, b386ea7 | 0 flips, 1 struck read wrong (design failure 21) |
-| Model agreement, worst corner | model, weak_nmos, clean-clone run of 568aa1d | 14.94% (8.80% at fast, 5.77% at typical) |
+| Model agreement, worst corner | model, weak_nmos, clean-clone run of 763b13a | 14.94% (8.80% at fast, 5.77% at typical) |
 | Model sense margin at weak_nmos | model_cell, weak_nmos, 73d5f12 | 7.20 mV |
-| Whole macro, every corner | macro, clean-clone run of 568aa1d | 0 errors, 9 calibration clocks |
+| Whole macro, every corner | macro, clean-clone run of 763b13a | 0 errors, 9 calibration clocks |
 | Core current at typical | macro, typical, same run | 2.7226 uA (2.2017 uA at c562946, with only the wells changed) |
 
 ## 3. Use
@@ -237,18 +248,19 @@ are listed, each with its reason, in `signoff/pending`, which CI prints.
 
 ## 6. Run times
 
-The clean-clone run of commit 568aa1d took 48 minutes from the start of
-`.ci/run` to its end (2899 s), 47 of them in the two sign-off runs; the
-main configuration's rows took 2718 s and its planted faults 161 s. The CPU
-time of the script and every process it started was 352 minutes user and 2
-minutes system. Up to nine single-bench simulations of the sense amplifier
-ran beside it at the lowest priority (nice 19) from its fourth minute on.
+The clean-clone run of commit 763b13a took 54 minutes from the start of
+`.ci/run` to its end (3213 s), 53 of them in the two sign-off runs; the
+main configuration's rows took 3048 s and its planted faults 135 s. The CPU
+time of the script and every process it started was 400 minutes user and 2
+minutes system. Nothing else ran on the machine. The run before it, of
+568aa1d, took 48 minutes and 352 CPU-minutes; the sense amplifier's offset
+samples at every corner and its monotonic checks added the difference.
 
 The same benches ran about twice as long in the clean-clone run of 2797bdd
 (118 minutes, 889 CPU-minutes): boost, standby, model and model_cell, which
 did not change between the two commits, took 1.7 to 2.2 times their present
 time there. The machine of that run was slower, so a like machine would
-take about 95 minutes for the present commit, over the 75 aimed at
+take about 105 minutes for the present commit, over the 75 aimed at
 (signoff/pending, ci_time). Against that run, the commits since cut the
 macro deck's CPU by 30% (xtrtol 3), the column deck's by about 20% (xtrtol
 2), the seu deck's by about 40% (device bypass) and the sense amplifier's
@@ -265,29 +277,29 @@ Main configuration, `signoff/indigo_latch.toml`:
 
 | Testbench | Runs | Shortest run (min) | Longest run (min) | Total (CPU-min) |
 |---|---|---|---|---|
-| macro | 5 | 27.5 | 30.9 | 144 |
-| column | 55 | 1.0 | 1.6 | 73 |
-| cross_cal | 5 | 5.8 | 6.4 | 30 |
-| model | 5 | 3.5 | 5.5 | 23 |
-| sense_amp | 45 | 0.3 | 0.7 | 22 |
-| seu | 5 | 2.9 | 3.2 | 15 |
-| rest_hold | 20 | 0.5 | 0.7 | 13 |
-| boost | 5 | 2.1 | 2.3 | 11 |
-| standby | 5 | 1.6 | 2.6 | 10 |
-| model_cell | 5 | 0.6 | 1.5 | 5 |
+| macro | 5 | 27.6 | 31.3 | 145 |
+| column | 55 | 1.0 | 2.3 | 74 |
+| sense_amp | 105 | 0.4 | 0.9 | 69 |
+| cross_cal | 5 | 6.0 | 6.3 | 31 |
+| model | 5 | 3.5 | 5.6 | 23 |
+| seu | 5 | 2.4 | 2.8 | 13 |
+| rest_hold | 20 | 0.5 | 0.8 | 13 |
+| boost | 5 | 1.8 | 2.0 | 10 |
+| standby | 5 | 1.4 | 2.4 | 9 |
+| model_cell | 5 | 0.6 | 1.4 | 5 |
 | column_k | 5 | 0.5 | 0.6 | 3 |
 | sense_xor | 5 | 0.3 | 0.4 | 2 |
-| controller_flow | 1 | 1.4 | 1.4 | 1 |
+| controller_flow | 1 | 1.3 | 1.3 | 1 |
 | seu_cell | 5 | 0.0 | 0.0 | 0 |
 | controller_reset | 1 | 0.0 | 0.0 | 0 |
 | controller_bench | 1 | 0.0 | 0.0 | 0 |
-| all | 173 | | | 352 |
+| all | 233 | | | 397 |
 
 Drawn read path, `signoff/indigo_latch_read_path.toml`, run beside it:
 
 | Testbench | Runs | Shortest run (min) | Longest run (min) | Total (CPU-min) |
 |---|---|---|---|---|
-| sense_amp | 5 | 0.5 | 0.8 | 3 |
-| up_shifter | 5 | 0.1 | 0.2 | 0 |
+| sense_amp | 5 | 0.9 | 1.9 | 7 |
+| up_shifter | 5 | 0.1 | 0.3 | 1 |
 | precharge | 5 | 0.0 | 0.0 | 0 |
-| all | 15 | | | 4 |
+| all | 15 | | | 8 |
