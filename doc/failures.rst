@@ -493,6 +493,8 @@ Fix
    gave, over 20 samples at each corner, 3 sigma of 18.20 (typical), 18.63
    (slow), 18.71 (fast), 20.81 (weak_nmos, 17 samples printed, three failed
    the monotonic check) and 21.45 mV (weak_pmos), with no wrong decision.
+   The offset row adds the mean's size to 3 sigma, which gives 19.2, 19.6,
+   20.1, 24.3 and 22.6 mV.
    The input pair's own 4.8 mV is then the larger part of the sigma. A
    drawing of that cell with the pair interdigitated (ABBAABBA, 1 um
    fingers, dummies at both ends) and DA/DB and OUT/OUTB mirrored passed DRC
