@@ -102,6 +102,7 @@ let low = -0.06
 let high = 0.06
 let middle = 0
 let count = 0
+* declared before the first run, so that they outlive each run's plot
 let offset = 0
 let nonmonotonic = 0
 let checks = vector(4)

@@ -15,8 +15,9 @@ XMNE SE   SEN  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.
 * integrating first stage
 * Two devices high only, so the inputs see most of the supply at 0.54 V.
 * The 8 um pair gives 3.4 mV of threshold sigma a side; the extracted cell
-* measured 4.8 to 7.8 mV of offset sigma over three draw sets (design
-* failure 24), with the NOR latch PMOS the next part of it. The tail must
+* gave 6.8 to 7.8 mV of offset sigma at typical and slow, 12 to 18.5 mV at
+* fast and the weak corners, in the clean-clone run of 763b13a (design
+* failures 19 and 24). The tail must
 * first discharge the pair's common source, which rests near VREF less a
 * threshold, so it is wider than the pair.
 XMT  T    SE   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12   L=0.35 ad=3.48   as=3.48   pd=24.58 ps=24.58
@@ -27,7 +28,8 @@ XMRB DB   SE   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.
 
 * cross-coupled NOR latch
 * The first of DA and DB to fall sets its side, so the latch compares
-* arrival times and has no ratioed fight at any corner. Both outputs are
+* arrival times. At weak_nmos the cross NMOS barely beat the leaking
+* feedback PMOS near the balance point (design failure 25). Both outputs are
 * low in reset, which leaves the up-shifter holding Q. The input PMOS is
 * next to the output, so the stack's inner node waits at VDD and the
 * output starts to rise as soon as its input falls. The NMOS are kept

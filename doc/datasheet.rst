@@ -310,8 +310,8 @@ in CI; 20 at each in single-bench runs, README section 2.1).
 
 The failed check at slow is sample 5, whose fourth search run ngspice broke
 off at its first point. Started again, as the testbench now does, that sample
-passes every check with an offset of -0.12 mV, and the 20 samples at slow give
-22.56 mV for the offset row, whose figure is the mean's size plus 3 sigma
+passes every check with an offset of -0.12 mV, and the 20 samples of the
+extracted cell at slow give 22.56 mV for the offset row, whose figure is the mean's size plus 3 sigma
 (``signoff sim``, commit f482bea).
 
 The up-shifter delay at fast is timed from the mid-VDD crossing of the

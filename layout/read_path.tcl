@@ -244,8 +244,8 @@ proc precharge {} {
 # devices have four fingers about one centroid, and DA and DB each get two
 # inner drain diffusions. The ends are tail diffusions, and each dummy has
 # the tail on its source, drain and gate, so it carries no current and LVS
-# drops it. DA and DB run to the latch on metal 2 tracks of nearly equal
-# length, one each side of the latch's gate contact row.
+# drops it. DA and DB reach the latch on metal 2 tracks of unequal length
+# (DA 8.5 um, 4.8 um of it over the RBL gate bar, DB 5.9 um).
 
 set SA_PAIR_W 2.0
 set SA_PMOS_Y 4.85

@@ -431,24 +431,28 @@ def hold_table(run):
 def offset_table(run):
     corners = run.specs["sense_offset"]["corners"]
     header = ["Corner", "Samples", "Offset printed", "Mean (mV)", "Sigma (mV)",
-              "3 sigma (mV)", "Least (mV)", "Greatest (mV)", "Failed checks", "Wrong decisions"]
+              "Row figure (mV)", "Least (mV)", "Greatest (mV)", "Failed checks", "Wrong decisions"]
     rows = []
     for corner in corners:
         samples = run.samples("sense_amp", corner)
-        values = [float(run.printed("sense_amp", sample)["offset_mv"][-1]) for sample in samples
-                  if "offset_mv" in run.printed("sense_amp", sample)]
+        printed = [run.printed("sense_amp", sample) for sample in samples]
+        values = [float(figures["offset_mv"][-1]) for figures in printed if "offset_mv" in figures]
         failed = sum(run.figure("sense_amp", "nonmonotonic", sample) > 0 for sample in samples)
         wrong = sum(run.figure("sense_amp", "wrong", sample) for sample in samples)
-        spread = [number(statistics.fmean(values)), number(statistics.stdev(values)),
-                  number(3 * statistics.stdev(values)), number(min(values)),
-                  number(max(values))] if len(values) > 1 else ["", "", "", "", ""]
+        if len(values) > 1:
+            mean, sigma = statistics.fmean(values), statistics.stdev(values)
+            spread = [number(mean), number(sigma), number(abs(mean) + 3 * sigma),
+                      number(min(values)), number(max(values))]
+        else:
+            spread = ["", "", "", "", ""]
         rows.append([corner, str(len(samples)), str(len(values))] + spread +
                     [str(failed), number(wrong)])
     sentence = (f"The sense amplifier's input offset over its fixed-seed mismatch samples "
                 f"is given in the next table ({run.label()}). An offset is printed only when "
                 f"the decisions at both ends of the search and 2 mV either side of it were "
                 f"right; a sample whose checks failed counts under failed checks. Wrong "
-                f"decisions are those at 20 mV either way. {netlist_sentence(run, ['sense_amp'])}")
+                f"decisions are those at 20 mV either way. The row figure is the size of the mean "
+                f"plus 3 sigma, as the offset row judges it. {netlist_sentence(run, ['sense_amp'])}")
     return fragment("offset", sentence, simple_table(header, rows))
 
 

@@ -146,8 +146,8 @@ corner and in each of the 50 samples at slow. The model agrees with the
 transistor column within 0.7 to 14.94% (14.94% at weak_nmos, against 15),
 and its sense margin rule holds at every corner, by 7.2 mV at weak_nmos. The
 weak-cell cross-check read wrong at fast (202 bits) and without error at the
-other four corners. The sense amplifier's offset, now sampled at every
-corner, missed its row everywhere (the row's figure, the mean's size plus 3
+other four corners. The extracted sense amplifier's offset, now sampled at
+every corner, missed its row everywhere (the row's figure, the mean's size plus 3
 sigma, was 26.8 mV at typical, 44.5 at fast, 59.2 at weak_nmos and 43.7 at
 weak_pmos), and with mismatch its decisions
 at 20 mV either way went wrong 5, 8 and 7 times in 40 at fast, weak_nmos and
