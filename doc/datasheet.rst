@@ -52,7 +52,9 @@ integrates RBL against VREF on an NMOS pair into a cross-coupled pair of NOR
 gates, and an up-shifter with current-limited pull-ups carries the result to
 Q at 1.8 V. Word 15 is the check word of the calibration. Its read stack
 carries less current than a data cell 3 sigma weak, so a setting that reads
-word 15 also reads every other word.
+word 15 gives every other word's read of 1 more swing. The read of 0 rests
+on the sense amplifier's offset against the VREF gap, which calibration does
+not change.
 
 2. Pins
 =======
@@ -394,19 +396,25 @@ project row sense_margin, at least 0 mV at every corner.
    :start-after: .. model begin
    :end-before: .. model end
 
+The model's offsets come from its own amplifier runs and are smaller than
+those of the sense_amp testbench (section 4.7) at every corner. At weak_pmos
+the critical column with mismatch reads 0 wrong in some samples at the 50 mV
+gap, so the table's bit-error figures at weak_pmos do not hold.
+
 The next figure gives the bit-error probability of a data cell's worse
 stored value against supply at each corner's process and temperature,
 calibrated at each supply. The supply points keep the offset and noise of
 the corner's own supply, so the curves follow the currents alone. In the
 specified range the read of 0 sets the probability, through the tail of the
 sense amplifier offset against the 50 mV gap, and at weak_nmos, where the
-offset sigma is 14 mV, it is about 2e-4. Word 15, the check word, is also a
-user word. Its read stacks are weakened for calibration, so at weak_nmos it
-is the word most likely to read wrong, and it sets most of the chance that
-one of the 256 cells reads wrong there (design review R33). At 0.50 V,
+model's offset sigma is 14 mV, it is about 2e-4. Word 15, the check word, is
+also a user word. Its read stacks are weakened for calibration, so at
+weak_nmos it is the word most likely to read wrong, and it sets most of the
+chance that one of the 256 cells reads wrong there (design review R33). At 0.50 V,
 below the specified range, the weak_nmos point is drawn at 1: a dummy
 wordline rests above half VDD in precharge there, and no read is made
-(design review R34).
+(design review R34). The weak_pmos curve rests on the same model offsets as
+the table.
 
 .. figure:: plots/error_probability.png
 

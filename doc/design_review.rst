@@ -423,3 +423,10 @@ its figure; the rest are open and stand in the pending list.
        failure 21).
      - standby and seu benches at every corner; rest_hold bench at
        weak_nmos and fast (row low_supply_hold).
+   * - R51
+     - The model's sense amplifier offsets are below the sense_amp
+       testbench's at every corner (sigma 7.05 against 12.1 mV at
+       weak_pmos), so its bit-error figures there do not hold.
+     - note
+     - Datasheet sections 1 and 6 narrowed.
+     - sense_amp bench (offset table).
