@@ -425,8 +425,9 @@ its figure; the rest are open and stand in the pending list.
        weak_nmos and fast (row low_supply_hold).
    * - R51
      - The model's sense amplifier offsets are below the sense_amp
-       testbench's at every corner (sigma 7.05 against 12.1 mV at
-       weak_pmos), so its bit-error figures there do not hold.
+       testbench's at every corner (weak_pmos sigma 7.05 against 12.1 mV,
+       both extracted, at 763b13a), so the model's weak_pmos
+       bit-error figures do not hold.
      - note
-     - Datasheet sections 1 and 6 narrowed.
-     - sense_amp bench (offset table).
+     - Datasheet narrowed (sections 1, 6).
+     - sense_amp bench.
